@@ -1,0 +1,30 @@
+# ragexc: logic netlist, tests, benches and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/ragexc.toml
+
+include mk/logic.mk
+
+.PHONY: all test function signoff results clean
+
+all: logic
+
+# pytest cases of the measurement package
+test:
+	$(PYTHON) -m pytest -q tests
+
+# main job: the whole IP at the typical corner
+function: logic
+	$(SIGNOFF) sim $(CONFIG) function --corner tt
+
+# every bench at every corner, against the specification's rows
+signoff: logic
+	$(SIGNOFF) run $(CONFIG)
+
+# results table of the README, from the last full sign-off run
+results:
+	$(PYTHON) scripts/results_table.py build/signoff/ragexc/spec/values.csv README.md
+
+clean:
+	rm -rf build

@@ -1,0 +1,20 @@
+ragexc ac: small-signal current gain and its -3 dB bandwidth at quiescent
+.include $ROOT/cells/ragexc_core.spice
+.include $ROOT/benches/include/supplies.inc
+.include $ROOT/benches/include/core_normal.inc
+.include $ROOT/benches/include/norton.inc
+.include $ROOT/benches/include/load.inc
+Iin 0 in dc 0 ac 1
+
+.control
+set num_threads=1
+ac dec 40 1k 1g
+let gain_db = db(i(vload))
+meas ac gain_low_db find gain_db at=1k
+let edge_db = gain_low_db - 3
+meas ac f3db when gain_db=$&edge_db fall=1
+let bw_mhz = f3db/1e6
+let gain_low = 10^(gain_low_db/20)
+print gain_low bw_mhz
+.endc
+.end

@@ -1,0 +1,31 @@
+ragexc rout: output impedance at quiescent across mid-supply +-0.3 V
+.include $ROOT/cells/ragexc_core.spice
+.include $ROOT/benches/include/supplies.inc
+.include $ROOT/benches/include/core_normal.inc
+.include $ROOT/benches/include/norton.inc
+Iin 0 in dc 0
+
+* OUT held by the bench at mid-supply plus the swept offset, in place of the load
+Vforce out vmid 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* 5 mV steps over the window
+dc Vforce -0.3 0.3 0.005
+wrdata rout.txt i(vforce)
+
+* tracking of each half over the window, for the far-side handovers
+let xn_out = v(xdut.xn) - v(out)
+let xp_out = v(xdut.xp) - v(out)
+meas dc xn_out_low find xn_out at=-0.3
+meas dc xn_out_mid find xn_out at=0
+meas dc xn_out_high find xn_out at=0.3
+meas dc xp_out_low find xp_out at=-0.3
+meas dc xp_out_mid find xp_out at=0
+meas dc xp_out_high find xp_out at=0.3
+.endc
+.end

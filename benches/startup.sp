@@ -1,0 +1,60 @@
+ragexc startup: supply ramp from 0 to the corner value in 10 us
+.include $ROOT/cells/ragexc_core.spice
+.include $ROOT/cells/ragexc.spice
+.include $ROOT/build/logic/ragexc_ctrl.spice
+.include $ROOT/benches/include/ragexc_pins.inc
+.include $ROOT/benches/include/norton.inc
+.include $ROOT/benches/include/load.inc
+Iin 0 in dc 0
+
+* supplies and reference ramp together; DC values serve the reference operating point
+Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+Vmid vmid 0 dc {vdd/2} pwl(0 0 10u {vdd/2})
+Iref vdd iref dc 10u pwl(0 0 10u 10u)
+
+* reset held through the ramp, released at 12 us; no clock
+Vtest_i test_i_s 0 0
+Vtest_o test_o_s 0 0
+Vrst_n rst_n_s 0 dc 0 pwl(0 0 12u 0 12.001u {vdd})
+Vclk clk_s 0 0
+
+.control
+set num_threads=1
+save all @m.xdut.xcore.xhalf_n.xm14a.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xhalf_n.xm14b.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xhalf_n.xm14c.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xhalf_n.xm14d.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xhalf_n.xm14e.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xhalf_n.xm14f.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xhalf_n.xm14g.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xhalf_n.xm14h.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xhalf_n.xm14i.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xhalf_n.xm14j.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xcore.xhalf_p.xm12a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xhalf_p.xm12b.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xhalf_p.xm12c.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xhalf_p.xm12d.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xhalf_p.xm12e.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xhalf_p.xm12f.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xhalf_p.xm12g.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xhalf_p.xm12h.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xhalf_p.xm12i.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xhalf_p.xm12j.msky130_fd_pr__pfet_01v8_lvt[id]
+
+* reference: both output devices from a separate operating point at full supply
+op
+let i14_ref = @m.xdut.xcore.xhalf_n.xm14a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14b.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14c.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14d.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14e.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14f.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14g.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14h.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14i.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14j.msky130_fd_pr__nfet_01v8[id]
+let i12_ref = abs(@m.xdut.xcore.xhalf_p.xm12a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12b.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12d.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12e.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12f.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12g.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12h.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12i.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12j.msky130_fd_pr__pfet_01v8_lvt[id])
+let i14_ref_ua = i14_ref*1e6
+let i12_ref_ua = i12_ref*1e6
+print i14_ref_ua i12_ref_ua
+set i14_ref = "$&i14_ref"
+set i12_ref = "$&i12_ref"
+
+* ramp, then the last time each current leaves its 1% band
+tran 10n 50u 0 20n
+let i14 = @m.xdut.xcore.xhalf_n.xm14a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14b.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14c.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14d.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14e.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14f.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14g.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14h.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14i.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14j.msky130_fd_pr__nfet_01v8[id]
+let i12 = abs(@m.xdut.xcore.xhalf_p.xm12a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12b.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12d.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12e.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12f.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12g.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12h.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12i.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12j.msky130_fd_pr__pfet_01v8_lvt[id])
+let error14 = abs(i14 - $i14_ref)/$i14_ref
+let error12 = abs(i12 - $i12_ref)/$i12_ref
+meas tran settle14 when error14=0.01 cross=last
+meas tran settle12 when error12=0.01 cross=last
+meas tran error14_end find error14 at=50u
+meas tran error12_end find error12 at=50u
+* A current already inside its band when VDD arrives counts as settled at once.
+let settle_us = max((max(settle14, settle12) - 10u)*1e6, 0)
+
+* A stage that is dead, or still outside its band at the end, has not started.
+if $i14_ref < 30u | $i14_ref > 300u | $i12_ref < 30u | $i12_ref > 300u
+  echo "startup: reference current of M14 or M12 outside 30 to 300 uA, the stage is not alive"
+  let settle_us = 1e6
+end
+if error14_end > 0.01 | error12_end > 0.01
+  echo "startup: M14 or M12 still outside its 1% band at 50 us"
+  let settle_us = 1e6
+end
+print settle_us
+.endc
+.end

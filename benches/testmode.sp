@@ -1,0 +1,55 @@
+ragexc testmode: gain read at ATEST in test mode against normal-mode gain, one run
+.include $ROOT/cells/ragexc_core.spice
+.include $ROOT/cells/ragexc.spice
+.include $ROOT/build/logic/ragexc_ctrl.spice
+.include $ROOT/benches/include/supplies.inc
+.include $ROOT/benches/include/ragexc_pins.inc
+.include $ROOT/benches/include/norton.inc
+
+* The pad source keeps driving +0.4 mA through test mode, where the park switch
+* must take it. The tester's 50 ohm load opens at 6 us, after tg_sense has closed.
+Iin 0 in dc 0.4m
+Vload out load_switch 0
+Sload load_switch load_return tester_load 0 tester_switch
+Rload load_return vmid 50
+Vtester_load tester_load 0 pwl(0 1 6u 1 6.01u 0)
+.model tester_switch sw(vt=0.5 vh=0.1 ron=1m roff=1e12)
+
+* reset until 1 us, TEST_O at 5 us, TEST_I at 6 us, 10 MHz clock throughout
+Vrst_n rst_n_s 0 pwl(0 0 1u 0 1.001u {vdd})
+Vtest_o test_o_s 0 pwl(0 0 5u 0 5.001u {vdd})
+Vtest_i test_i_s 0 pwl(0 0 6u 0 6.001u {vdd})
+Vclk clk_s 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+
+.control
+set num_threads=1
+tran 2n 19u 0 5n
+
+* normal mode, the same +0.4 mA input into the load
+meas tran iout_normal avg i(vload) from=3.5u to=4.5u
+let normal_gain = iout_normal/0.4m
+
+* the first R phase that starts after 10 us, with the S phase just before it
+meas tran phase_r_start when v(phase)=0.9 rise=1 td=10u
+let s_from = phase_r_start - 1.2u
+let s_to = phase_r_start - 0.2u
+let r_from = phase_r_start + 2u
+let r_to = phase_r_start + 3u
+let reading = v(atest) - v(vmid)
+meas tran reading_s avg reading from=$&s_from to=$&s_to
+meas tran reading_r avg reading from=$&r_from to=$&r_to
+let test_gain = 10*reading_s/reading_r
+let test_gain_error_pct = (test_gain/normal_gain - 1)*100
+
+* test-mode operating point and the parked pad
+let xp_out = v(xdut.xcore.xp) - v(out)
+meas tran out_test_v avg v(out) from=$&s_from to=$&s_to
+meas tran xp_minus_out_test_v avg xp_out from=$&s_from to=$&s_to
+meas tran in_max_v max v(in)
+meas tran in_min_v min v(in)
+print normal_gain test_gain test_gain_error_pct
+meas tran phase_rise_1 when v(phase)=0.9 rise=1
+meas tran phase_rise_2 when v(phase)=0.9 rise=2
+meas tran en_test_rise when v(xdut.en_test)=0.9 rise=1
+.endc
+.end

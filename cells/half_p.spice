@@ -1,0 +1,82 @@
+* ragexc P half: 1:10 pfet output mirror with its channel-length-modulation loop
+* Units: nfet_01v8 W=2 L=1 and pfet_01v8_lvt W=4 L=1, each at 5 uA (I_b).
+* Junctions: single finger ad=as=0.29*W, pd=ps=2*(W+0.29); wide devices drawn as 5 um fingers.
+* FP and GP are one net in the top, as are AN and AG. The loop bench breaks them there.
+
+.subckt half_p OUT XP FP GP AN AG VBN VBNC VBP VBPC VDD VSS
+
+* output mirror M11:M12, ten repeated units of W=60 L=1
+* W/L = 600 sources 8 mA at VSD = 0.41 V with the gate no lower than 0.3 V.
+XM11 XP GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps=24
+XM12a OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps=24
+XM12b OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps=24
+XM12c OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps=24
+XM12d OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps=24
+XM12e OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps=24
+XM12f OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps=24
+XM12g OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps=24
+XM12h OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps=24
+XM12i OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps=24
+XM12j OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps=24
+
+* sense follower MB2 and its replica level shifter LS_P
+* Same device and current, each in its own n-well with the body on the source.
+* 60 um2 each for matching.
+XMB2 DP G_P XP XP sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=38 as=38 pd=96 ps=96
+XLSP G_P G_P OUT OUT sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=38 as=38 pd=96 ps=96
+
+* shifter sink, one long nfet and its own diode, the copy of the N half's feed
+XMLS G_P VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=5.1 as=5.1 pd=13 ps=13
+XMLD VBNL VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=5.1 as=5.1 pd=13 ps=13
+XMLDC VBNL VBPC ld1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLDP ld1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Iop returns the follower's unit into XP
+XMOP op1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOPC XP VBPC op1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* fold: two long copies out of DP, MB1 from FP, one unit into FP
+* DP's sinks are copies of the shifter's sink, so MB2 carries 2 copies less one unit
+* and runs at LS_P's current. Plain units here left the two 11 % apart at ff_hot.
+XMDP1 DP VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=5.1 as=5.1 pd=13 ps=13
+XMDP2 DP VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=5.1 as=5.1 pd=13 ps=13
+XMB1 FP VGB DP VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP fp1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFPC FP VBPC fp1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* MB1 gate bias, replica diode over 35 k
+* DP sits 0.18 V above VSS, so FP can fall to 0.3 V with MB1 still saturated.
+XMGB gb1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGBC VGB VBPC gb1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB1R VGB VGB gb2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+RGB gb2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=37
+
+* dominant pole, Cc_P on the mirror gate
+XCCP FP VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* far-side assist FA_P, pfet pair comparing XP with OUT
+* The XP side is twice as wide, so AN stays low (AX_P off) until XP rises about
+* 20 mV above OUT. Its tail starves near the top of the swing, where the weak
+* pull-down keeps AX_P off.
+XMFB1a fb1 XP ptail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=3.2 as=3.2 pd=8 ps=8
+XMFB1b fb1 XP ptail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=3.2 as=3.2 pd=8 ps=8
+XMFB2 AN OUT ptail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=3.2 as=3.2 pd=8 ps=8
+XMPT1 ptail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPT2 ptail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPT3 ptail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPT4 ptail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFK1 fb1 fb1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFK2 AN fb1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFPD AN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* assist loop compensation, as in the N half
+XCAP AN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* auxiliary device AX_P, in parallel with MB2
+XMAX XP AG DP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=3.2 as=3.2 pd=8 ps=8
+
+* wire estimates
+CW_XP XP VSS 20f
+CW_GP GP VSS 60f
+
+.ends half_p

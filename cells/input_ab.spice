@@ -1,0 +1,52 @@
+* ragexc class-AB input: translinear pair and the two cascoded turnaround mirrors
+* Units: nfet_01v8 W=2 L=1 and pfet_01v8_lvt W=4 L=1, each at 5 uA.
+* Junctions: single finger ad=as=0.29*W, pd=ps=2*(W+0.29); wide devices drawn as 8 um fingers.
+
+.subckt input_ab XIN XN XP VMID VBN VBNC VBP VBPC VDD VSS
+
+* translinear bias branch, 10 uA each side
+* The common source node sits on VMID, so the two sources' mismatch goes there
+* and XIN rests at mid-supply. Uncascoded units: only Iq depends on them.
+XMSP1 VG2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSP2 VG2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1 VG2 VG2 VMID VMID sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=10 as=10 pd=26 ps=26
+XM3 VG4 VG4 VMID VMID sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=38 as=38 pd=96 ps=96
+XMSN1 VG4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN2 VG4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* followers on XIN
+* Isolated p-well and own n-well with the body on the source, matched to M1 and M3,
+* so the pair's VGS carries no body effect at mid-supply.
+XM2 TN VG2 XIN XIN sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=10 as=10 pd=26 ps=26
+XM4 TP VG4 XIN XIN sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=38 as=38 pd=96 ps=96
+
+* pmos turnaround, I2 into XN
+* Low-voltage cascode on both sides, 60 um2 per device for matching. The cascode gate
+* VPT is TN shifted down by 0.3 V, so the mirror devices keep 0.3 V of VSD at any
+* current, from 10 uA at quiescent to 0.8 mA at the peak.
+XMPD AP TN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=19 as=19 pd=48 ps=48
+XMPDC TN VPT AP AP sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=19 as=19 pd=48 ps=48
+XMPL BP TN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=19 as=19 pd=48 ps=48
+XMPLC XN VPT BP BP sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=19 as=19 pd=48 ps=48
+
+* pmos cascode gate shift: unit in, 60 k, unit out
+XMTP1 tp1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTP1C TN VBPC tp1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+RTP TN VPT VSS sky130_fd_pr__res_high_po_0p35 l=64
+XMTN1C VPT VBNC tn1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTN1 tn1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* nmos turnaround, I4 out of XP
+XMND AN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=6.4 as=6.4 pd=16 ps=16
+XMNDC TP VNT AN AN sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=6.4 as=6.4 pd=16 ps=16
+XMNL BN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=6.4 as=6.4 pd=16 ps=16
+XMNLC XP VNT BN BN sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=6.4 as=6.4 pd=16 ps=16
+
+* nmos cascode gate shift
+XMTP2 tp2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTP2C VNT VBPC tp2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+RTN VNT TP VSS sky130_fd_pr__res_high_po_0p35 l=64
+XMTN2C TP VBNC tn2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTN2 tn2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends input_ab

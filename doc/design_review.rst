@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it and who worked concrete cases
+through it by hand. A second reading of the plan against the specification added
+cases C1 to C6. Every case below held for the plan as written. The table gives the
+failing case, how bad it is, what we changed, and the run that now covers it.
+Figures quoted here come from the schematic at the corner named.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At ss_cold with OUT forced to mid + 0.3 V the level shifter's feed has about
+       80 mV left, so a cascoded feed cannot fit, and an uncascoded one adds microsiemens
+       straight onto OUT.
+     - Blocks rout
+     - Each shifter is a replica of its sense device, fed by one long-channel device
+       (L = 4 um) biased from its own long diode. The P half's sink is the copy of the
+       N half's feed, so the two feed currents cancel at OUT.
+     - rout at every corner, profile of the whole window in the bench log
+   * - R2
+     - Shifters at 2 uA against sense devices at 5 uA put XN and XP 24 to 41 mV off
+       OUT, several percent of gain in triode.
+     - Blocks gain, THD, test gain
+     - Shifter and sense device are the same device at the same current (one unit),
+       so their densities match by construction.
+     - transfer prints XN - OUT and XP - OUT at -8 and +8 mA; testmode prints XP - OUT
+   * - R3
+     - Stability checked only at -8, 0 and +8 mA misses the saturation edge of the
+       mirror input device, where the loop transconductance peaks.
+     - Hides behind the phase-margin rows
+     - The loop bench steps the output from -8 to +8 mA in 1 mA steps and reports the
+       worst point of each loop. Cc_N and Cc_P were sized at that point.
+     - loop, ac
+   * - R4
+     - One shared cascode bias clips the pfet turnaround near 1 to 1.5 mA at ss_cold
+       and leaves a diode-to-leg VSD gap that droops the gain.
+     - Blocks function, THD, gain
+     - Low-voltage cascode mirrors, cascoded on the diode side too, with a cascode gate
+       that follows the mirror gate (see C3).
+     - transfer and function at every corner
+   * - R5
+     - M14 at W/L = 200 sinks about 5 mA at ss_hot and 1.62 V.
+     - Blocks function, THD, gain
+     - M14 is W/L = 400 (ten units of 20/0.5), M13 one unit.
+     - function and thd at ss_hot
+   * - R6
+     - M12 sized against a gate floor that loop B cannot reach delivers about 6 mA.
+     - Blocks function, THD, gain
+     - FP is budgeted no lower than 0.3 V (DP sits 0.18 V above VSS) and M12 is
+       W/L = 600 at L = 1 um (ten units of 60/1).
+     - function and thd at ss_cold and ss_hot, ac
+   * - R7
+     - The mismatch budget used too small a constant for pfet_01v8_lvt.
+     - Blocks gain yield
+     - At least 60 um2 for every pfet_01v8_lvt device that sets the gain (turnaround
+       pair, MB2, LS_P, test legs) and 15 um2 for every nfet_01v8_lvt one.
+     - transfer, 40 fixed seeds at ss_cold and ss_hot
+   * - R8
+     - Capacitance-only extraction cannot see strap resistance in the 8 mA path.
+     - Margin on THD, gain, test gain
+     - Not built yet: the drawn core, its Kelvin taps and the strap budget come with
+       the layout.
+     - listed in signoff/pending
+   * - R9
+     - At ss_cold loop B's follower needs its gate near 0 V at OUT = mid - 0.3 V, and
+       loop A has about 20 mV to spare at mid + 0.3 V.
+     - Blocks rout at ss_cold
+     - Far-side assists FA_N and FA_P with the auxiliary devices AX_N and AX_P beside
+       the followers. The first cut still misses rout at the slow corners, because the
+       shifter's own current source starves there and its current then moves with OUT.
+       The row is listed with its figures.
+     - rout (both ends and the profile), loop (assist loops broken too)
+   * - R10
+     - tg_sense at 50 to 65 ohm puts M12 in triode in test mode.
+     - Blocks test gain at the slow corners
+     - tg_sense is a wide pfet below 15 ohm at every corner.
+     - testmode prints V(OUT) and XP - OUT in test mode
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - Opening tg_in while the pad source still drives current leaves IN on 2 pF and
+       1 Mohm, so IN runs past the rails into the switch junctions.
+     - Latch-up hazard, wrong test gain
+     - A park switch from IN to VMID closes two clocks before tg_in opens and opens two
+       clocks after it closes. The logic never lets IN be neither connected nor parked.
+     - testmode keeps +0.4 mA on IN through test mode and prints the extremes of V(IN)
+   * - C2
+     - Phase margin was never taken where the far-side assists carry a working loop.
+     - Possible oscillation with every row met
+     - The loop bench adds four quiescent points with OUT forced to mid -0.3, -0.15,
+       +0.15 and +0.3 V, breaks each assist's local loop as well as the main loop, and
+       each row takes the worst of the main loop and its assist.
+     - loop
+   * - C3
+     - A cascode gate fixed for the peak current starves the pfet turnaround leg at
+       quiescent at ss_hot, so its conductance, times ten, reaches OUT.
+     - Blocks rout
+     - Each turnaround cascode gate is the mirror's own gate node shifted by a unit
+       current through 60 kohm (0.3 V). Cascode and mirror device have the same size
+       and current and the cascode has its body on its source, so the mirror devices
+       keep about 0.3 V of VSD from 10 uA to 0.8 mA.
+     - rout and transfer at every corner
+   * - C4
+     - The start-up row passed with a dead output stage, since both output devices off
+       also give zero load current.
+     - Start-up not shown
+     - The bench takes M12's and M14's currents from a separate operating point at full
+       supply, requires each to be between 30 and 300 uA, and times both into a 1 %
+       band. A current that never gets there fails the row.
+     - startup
+   * - C5
+     - A polynomial model fitted over +-8 mA smooths the crossover bend, so the THD
+       sweep on the model reads low at small amplitude.
+     - Wrong published curve
+     - Not built yet. The model is to hold I4 and I2 as two branches with a class-AB
+       law, and to check its residual within +-1 mA of output on its own.
+     - listed in signoff/pending
+   * - C6
+     - Nothing fixes the voltage of the translinear bias branch, so XIN drifts with the
+       mismatch of its two current sources.
+     - Blocks function at low supply
+     - input_ab has a VMID port and the common source node of M1 and M3 sits on it.
+       The two sources' mismatch flows into VMID.
+     - transfer and function at every corner

@@ -1,0 +1,5 @@
+"""Post-simulation measurements for the ragexc testbenches."""
+
+
+class MeasureError(Exception):
+    """A record or an option that cannot give a trustworthy figure."""
