@@ -16,6 +16,10 @@ Vtest_o test_o_s 0 0
 Vrst_n rst_n_s 0 pwl(0 0 1u 0 1.001u {vdd})
 Vclk clk_s 0 pulse(0 {vdd} 50n 1n 1n 49n 100n 30)
 
+* Gear integration: trapezoidal steps across a clock edge resolve the flip-flops wrongly
+* (see the note on the control logic at transistor level).
+.option method=gear
+
 .control
 set num_threads=1
 tran 100n 205u 0 100n

@@ -52,7 +52,9 @@ XMGAC VGA VBNC ga2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 XMGA ga2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dominant pole, Cc_N on the mirror gate
-XCCN FN VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+* 78 x 78 um (about 12 pF). At 55 x 55 loop A kept only 42 deg at -5 to -3 mA,
+* ss_cold; the bandwidth row still has margin at this size.
+XCCN FN VSS sky130_fd_pr__cap_mim_m3_1 w=78 l=78
 
 * far-side assist FA_N, nfet pair comparing XN with OUT
 * The XN side is twice as wide, so AN stays high (AX_N off) until XN falls about
@@ -70,9 +72,13 @@ XMFL2 AN fa1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58
 XMFPU AN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * assist loop compensation
-* The assist and AX_N form a loop of their own inside loop A. Without this cap it
-* crossed near 140 MHz with no margin at ss_cold, so AN is made its dominant pole.
-XCAN AN VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* The assist and AX_N form a loop of their own, closed through XN and so through
+* loop A's own dominant pole. With no cap on AN it crossed near 140 MHz with no
+* margin at ss_cold; a plain cap made a second integrator and left 5 to 27 deg.
+* The cap in series with 20 k (zero near 2 MHz) keeps the assist proportional
+* around its crossover.
+XCAN anz VDD sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+RAZ AN anz VSS sky130_fd_pr__res_high_po_0p35 l=21
 
 * auxiliary device AX_N, in parallel with MA2
 XMAX XN AG DN VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=6.4 as=6.4 pd=16 ps=16

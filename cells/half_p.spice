@@ -21,9 +21,12 @@ XM12j OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps
 
 * sense follower MB2 and its replica level shifter LS_P
 * Same device and current, each in its own n-well with the body on the source.
-* 60 um2 each for matching.
-XMB2 DP G_P XP XP sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=38 as=38 pd=96 ps=96
-XLSP G_P G_P OUT OUT sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=38 as=38 pd=96 ps=96
+* W/L = 120 keeps the follower near weak inversion, so it needs little VSG near
+* the rails. 120 um2 each, twice the mismatch budget of design review R7. At
+* 240/2 their gate capacitance on XP set a pole near the crossover of loop B
+* (46 deg at +2 mA, tt).
+XMB2 DP G_P XP XP sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=19 as=19 pd=48 ps=48
+XLSP G_P G_P OUT OUT sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=19 as=19 pd=48 ps=48
 
 * shifter sink, one long nfet and its own diode, the copy of the N half's feed
 XMLS G_P VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=5.1 as=5.1 pd=13 ps=13
@@ -52,7 +55,9 @@ XMB1R VGB VGB gb2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 RGB gb2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=37
 
 * dominant pole, Cc_P on the mirror gate
-XCCP FP VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* 78 x 78 um (about 12 pF): loop B keeps 63 deg or more at tt, ss_cold and
+* ff_hot; 55 x 55 left 52 deg at ff_cold.
+XCCP FP VDD sky130_fd_pr__cap_mim_m3_1 w=78 l=78
 
 * far-side assist FA_P, pfet pair comparing XP with OUT
 * The XP side is twice as wide, so AN stays low (AX_P off) until XP rises about
@@ -69,8 +74,9 @@ XMFK1 fb1 fb1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 XMFK2 AN fb1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFPD AN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* assist loop compensation, as in the N half
-XCAP AN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* assist loop compensation, as in the N half: cap with a 20 k series zero
+XCAP anz VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+RAZ AN anz VSS sky130_fd_pr__res_high_po_0p35 l=21
 
 * auxiliary device AX_P, in parallel with MB2
 XMAX XP AG DP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=3.2 as=3.2 pd=8 ps=8
