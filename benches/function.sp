@@ -16,9 +16,10 @@ Vtest_o test_o_s 0 0
 Vrst_n rst_n_s 0 pwl(0 0 1u 0 1.001u {vdd})
 Vclk clk_s 0 pulse(0 {vdd} 50n 1n 1n 49n 100n 30)
 
-* Gear integration: trapezoidal steps across a clock edge resolve the flip-flops wrongly
-* (see the note on the control logic at transistor level).
-.option method=gear
+* Gear integration with trtol=1: at the default truncation tolerance ngspice resolved
+* flip-flops wrongly at a clock edge, with trapezoidal steps at tt and with gear at
+* ff_hot (see the notes on the control logic at transistor level).
+.option method=gear trtol=1
 
 .control
 set num_threads=1

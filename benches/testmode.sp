@@ -21,9 +21,10 @@ Vtest_o test_o_s 0 pwl(0 0 5u 0 5.001u {vdd})
 Vtest_i test_i_s 0 pwl(0 0 6u 0 6.001u {vdd})
 Vclk clk_s 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 
-* Gear integration: trapezoidal steps across a clock edge resolve the flip-flops wrongly
-* (see the note on the control logic at transistor level).
-.option method=gear
+* Gear integration with trtol=1: at the default truncation tolerance ngspice resolved
+* flip-flops wrongly at a clock edge, with trapezoidal steps at tt and with gear at
+* ff_hot (see the notes on the control logic at transistor level).
+.option method=gear trtol=1
 
 .control
 set num_threads=1

@@ -34,8 +34,9 @@ Csel_r sel_r 0 20f
 Cphase phase 0 20f
 
 * With trapezoidal integration at the default trtol, one flip-flop took a wrong value
-* at a clock edge (SEL_S one clock early), so gear integration is used.
-.option method=gear
+* at a clock edge (SEL_S one clock early), so gear integration is used; at ff_hot gear
+* alone still miscounted the phases, and trtol=1 cures that.
+.option method=gear trtol=1
 .tran 5n 18.5u
 
 .control
