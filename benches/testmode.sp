@@ -52,6 +52,11 @@ meas tran out_test_v avg v(out) from=$&s_from to=$&s_to
 meas tran xp_minus_out_test_v avg xp_out from=$&s_from to=$&s_to
 meas tran in_max_v max v(in)
 meas tran in_min_v min v(in)
+* review case C1: IN stays inside the rails, parked or connected, while the pad source
+* keeps driving; the least distance to either rail over the whole run
+meas tran vdd_min_v min v(vdd)
+let in_rail_margin_v = min(vdd_min_v - in_max_v, in_min_v)
+print in_rail_margin_v
 print normal_gain test_gain test_gain_error_pct
 meas tran phase_rise_1 when v(phase)=0.9 rise=1
 meas tran phase_rise_2 when v(phase)=0.9 rise=2

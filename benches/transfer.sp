@@ -27,5 +27,21 @@ let xp_minus_out_at_minus_8ma_mv = xp_out_neg*1000
 let xp_minus_out_at_plus_8ma_mv = xp_out_pos*1000
 print xn_minus_out_at_minus_8ma_mv xn_minus_out_at_plus_8ma_mv
 print xp_minus_out_at_minus_8ma_mv xp_minus_out_at_plus_8ma_mv
+
+* review case C6: XIN rests at mid-supply with no input, whatever its two sources do
+let xin_vmid = v(xdut.xin) - v(vmid)
+meas dc xin_vmid_zero find xin_vmid at=0
+let xin_minus_vmid_mv = xin_vmid_zero*1000
+print xin_minus_vmid_mv
+
+* review case C3: the turnaround mirrors' output devices keep their VDS over the whole
+* input range, from quiescent to the peaks
+let vsd_pl = v(vdd) - v(xdut.xinput.bp)
+let vds_nl = v(xdut.xinput.bn)
+meas dc vsd_pl_min min vsd_pl
+meas dc vds_nl_min min vds_nl
+let turnaround_p_vds_min_mv = vsd_pl_min*1000
+let turnaround_n_vds_min_mv = vds_nl_min*1000
+print turnaround_p_vds_min_mv turnaround_n_vds_min_mv
 .endc
 .end

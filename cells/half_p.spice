@@ -22,11 +22,12 @@ XM12j OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps
 * sense follower MB2 and its replica level shifter LS_P
 * Same device and current, each in its own n-well with the body on the source.
 * W/L = 120 keeps the follower near weak inversion, so it needs little VSG near
-* the rails. 120 um2 each, twice the mismatch budget of design review R7. At
-* 240/2 their gate capacitance on XP set a pole near the crossover of loop B
-* (46 deg at +2 mA, tt).
-XMB2 DP G_P XP XP sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=19 as=19 pd=48 ps=48
-XLSP G_P G_P OUT OUT sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=19 as=19 pd=48 ps=48
+* the rails. L = 1.5 is a compromise: the gate capacitance on XP puts a pole near
+* loop B's crossover, its frequency falling as 1/L^2 (240/2 left 42 deg at ff_hot), and
+* DIBL offsets XP from OUT as MB2's VDS grows (120/1 gave -39.3 dB THD at ff_hot,
+* 1.62 V). 270 um2 each, above the mismatch budget of design review R7.
+XMB2 DP G_P XP XP sky130_fd_pr__pfet_01v8_lvt w=180 l=1.5 ad=29 as=29 pd=72 ps=72
+XLSP G_P G_P OUT OUT sky130_fd_pr__pfet_01v8_lvt w=180 l=1.5 ad=29 as=29 pd=72 ps=72
 
 * shifter sink, one long nfet and its own diode, the copy of the N half's feed
 XMLS G_P VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=5.1 as=5.1 pd=13 ps=13
@@ -55,8 +56,8 @@ XMB1R VGB VGB gb2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 RGB gb2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=37
 
 * dominant pole, Cc_P on the mirror gate
-* 78 x 78 um (about 12 pF): loop B keeps 63 deg or more at tt, ss_cold and
-* ff_hot; 55 x 55 left 52 deg at ff_cold.
+* 78 x 78 um (about 12 pF): loop B keeps 52 deg or more at every corner
+* with the 180/1.5 follower; less cap costs margin at ff_cold and ff_hot.
 XCCP FP VDD sky130_fd_pr__cap_mim_m3_1 w=78 l=78
 
 * far-side assist FA_P, pfet pair comparing XP with OUT

@@ -5,7 +5,7 @@ Usage: python3 scripts/results_table.py VALUES_CSV README
 VALUES_CSV is spec/values.csv of a signoff run (one line per row and corner,
 with the netlist kind). The rows' limits and benches come from the project's
 configuration and the locked limits file it includes; the pending list marks
-the rows not met yet. The table replaces what stands between the markers
+the rows not met yet. The locked rows come first, then the project's own. The table replaces what stands between the markers
 '<!-- results begin -->' and '<!-- results end -->' in README.
 
 For each row the table gives the figure of the corner nearest its limit (the
@@ -30,7 +30,7 @@ def load_rows(config_path):
     config = tomllib.loads(config_path.read_text())
     limits = tomllib.loads((config_path.parent.parent / config["include"]).read_text())
     decks = {bench["name"]: bench.get("deck", bench.get("command", "")) for bench in config.get("bench", [])}
-    return limits["spec"], decks
+    return limits["spec"] + config.get("spec", []), decks
 
 
 def pending_rows(path):
