@@ -33,14 +33,18 @@ First review
        OUT, several percent of gain in triode.
      - Blocks gain, THD, test gain
      - Shifter and sense device are the same device at the same current (one unit),
-       so their densities match by construction.
+       so their densities match by construction. The currents match too: the
+       follower's sources are long copies of the shifter's feed. What is left is the
+       DIBL of the follower, whose VDS moves with OUT while the replica's does not;
+       it sets how long the P follower must be (see the design note on its size).
      - transfer prints XN - OUT and XP - OUT at -8 and +8 mA; testmode prints XP - OUT
    * - R3
      - Stability checked only at -8, 0 and +8 mA misses the saturation edge of the
        mirror input device, where the loop transconductance peaks.
      - Hides behind the phase-margin rows
      - The loop bench steps the output from -8 to +8 mA in 1 mA steps and reports the
-       worst point of each loop. Cc_N and Cc_P were sized at that point.
+       worst point of each loop. Cc_N and Cc_P were sized at those points: loop A's
+       worst is at -5 to -3 mA at ss_cold, loop B's at +1 to +3 mA at ff_hot.
      - loop, ac
    * - R4
      - One shared cascode bias clips the pfet turnaround near 1 to 1.5 mA at ss_cold
@@ -64,7 +68,8 @@ First review
      - The mismatch budget used too small a constant for pfet_01v8_lvt.
      - Blocks gain yield
      - At least 60 um2 for every pfet_01v8_lvt device that sets the gain (turnaround
-       pair, MB2, LS_P, test legs) and 15 um2 for every nfet_01v8_lvt one.
+       pair, MB2 and LS_P at 270 um2, test legs) and 15 um2 for every nfet_01v8_lvt
+       one.
      - transfer, 40 fixed seeds at ss_cold and ss_hot
    * - R8
      - Capacitance-only extraction cannot see strap resistance in the 8 mA path.
@@ -105,14 +110,17 @@ Second review
      - Latch-up hazard, wrong test gain
      - A park switch from IN to VMID closes two clocks before tg_in opens and opens two
        clocks after it closes. The logic never lets IN be neither connected nor parked.
-     - testmode keeps +0.4 mA on IN through test mode and prints the extremes of V(IN)
+     - testmode keeps +0.4 mA on IN through test mode; own row c1_in_rail_margin
+       (IN at least 0.3 V inside both rails)
    * - C2
      - Phase margin was never taken where the far-side assists carry a working loop.
      - Possible oscillation with every row met
      - The loop bench adds four quiescent points with OUT forced to mid -0.3, -0.15,
        +0.15 and +0.3 V, breaks each assist's local loop as well as the main loop, and
-       each row takes the worst of the main loop and its assist.
-     - loop
+       each row takes the worst of the main loop and its assist. The first run showed
+       the assist loops with too little margin at ss_cold; each assist output now has
+       a cap with a series zero.
+     - loop, through the locked rows pm_loop_a and pm_loop_b
    * - C3
      - A cascode gate fixed for the peak current starves the pfet turnaround leg at
        quiescent at ss_hot, so its conductance, times ten, reaches OUT.
@@ -121,7 +129,8 @@ Second review
        current through 60 kohm (0.3 V). Cascode and mirror device have the same size
        and current and the cascode has its body on its source, so the mirror devices
        keep about 0.3 V of VSD from 10 uA to 0.8 mA.
-     - rout and transfer at every corner
+     - own rows c3_turnaround_p_vds and c3_turnaround_n_vds (transfer, at least
+       200 mV over the whole input range), rout
    * - C4
      - The start-up row passed with a dead output stage, since both output devices off
        also give zero load current.
@@ -129,7 +138,7 @@ Second review
      - The bench takes M12's and M14's currents from a separate operating point at full
        supply, requires each to be between 30 and 300 uA, and times both into a 1 %
        band. A current that never gets there fails the row.
-     - startup
+     - startup; own rows c4_startup_m14_alive and c4_startup_m12_alive
    * - C5
      - A polynomial model fitted over +-8 mA smooths the crossover bend, so the THD
        sweep on the model reads low at small amplitude.
@@ -143,4 +152,5 @@ Second review
      - Blocks function at low supply
      - input_ab has a VMID port and the common source node of M1 and M3 sits on it.
        The two sources' mismatch flows into VMID.
-     - transfer and function at every corner
+     - own rows c6_xin_rest (every corner) and c6_xin_rest_mismatch (40 fixed seeds at
+       the slow corners), XIN within 20 mV of VMID

@@ -44,6 +44,9 @@ def pending_rows(path):
         parts = key[0].split(":")
         if len(parts) >= 3 and parts[1] == "spec":
             rows.add(parts[2])
+        elif len(parts) == 1:
+            # stretch rows gate nothing, so they stand under keys of the project's own
+            rows.add(parts[0])
     return rows
 
 
@@ -54,6 +57,14 @@ def limit_text(spec):
     if "min" in spec:
         return f">= {spec['min']:g} {unit}".strip()
     return f"<= {spec['max']:g} {unit}".strip()
+
+
+def within(spec, values):
+    """True when every value of the row lies inside its limits."""
+    return all(
+        ("min" not in spec or number >= spec["min"]) and ("max" not in spec or number <= spec["max"])
+        for number, _, _ in values
+    )
 
 
 def worst(spec, values):
@@ -107,9 +118,14 @@ def main(argv):
             continue
         number, where, netlist = worst(spec, row_values)
         kind = "stretch, " if spec.get("stretch") else ""
-        state = "pending" if name in pending else "met"
-        if spec.get("samples"):
-            where = f"{where}, mean of {spec['samples']} mismatch samples"
+        if within(spec, row_values):
+            state = "met"
+        elif name in pending:
+            state = "unmet, pending"
+        else:
+            state = "unmet"
+        if spec.get("samples") and "samples" not in where:
+            where = f"{where}, worst of {spec['samples']} mismatch samples"
         lines.append(
             f"| {name} | {limit_text(spec)} | {number:.4g} {spec.get('unit', '')} | {where} | {netlist} |"
             f" {bench} ({deck}) | {kind}{state} |"
