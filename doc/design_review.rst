@@ -154,3 +154,26 @@ Second review
        The two sources' mismatch flows into VMID.
      - own rows c6_xin_rest (every corner) and c6_xin_rest_mismatch (40 fixed seeds at
        the slow corners), XIN within 20 mV of VMID
+
+Failing forms simulated
+-----------------------
+
+Each of these runs put the plan's form of a case back into a throw-away copy of the
+circuit and ran one bench at one corner with ``signoff sim`` (schematic). The copies
+are not kept; planted faults with their own entries come with the fault list.
+
+- C1: the park switch's devices disconnected from IN (testmode, tt). IN rose to
+  2.19 V, 0.39 V above VDD, and the test gain read 103 % high; c1_in_rail_margin
+  read -0.39 V and test_gain failed.
+- C2: with the assist loops closed but given no compensation of their own, or a plain
+  cap, the loop bench at ss_cold read 9 to 27 deg at the assists' worst points, so the
+  case held; the series-zero caps were added for it.
+- C4: every unit of M14 and M12 with its gate tied to its source (startup, tt). The
+  bench reported settle_us = 1e6 (not started), and both alive rows failed at
+  1.7e-5 uA and 0.002 uA.
+- C6: the common source of M1 and M3 on a node of its own instead of VMID (transfer,
+  ss_cold). XIN rested 65 mV above VMID, and 32 of 40 mismatch runs lay outside
+  +-20 mV (-34 to 122 mV).
+- C3 was not simulated in its failing form (a cascode gate fixed for the peak
+  current); only the fixed circuit is covered, by the c3 rows and rout.
+- C5 waits for the model.
