@@ -165,9 +165,10 @@ are not kept; planted faults with their own entries come with the fault list.
 - C1: the park switch's devices disconnected from IN (testmode, tt). IN rose to
   2.19 V, 0.39 V above VDD, and the test gain read 103 % high; c1_in_rail_margin
   read -0.39 V and test_gain failed.
-- C2: with the assist loops closed but given no compensation of their own, or a plain
-  cap, the loop bench at ss_cold read 9 to 27 deg at the assists' worst points, so the
-  case held; the series-zero caps were added for it.
+- C2: the first cut's assist loops had no compensation of their own; the loop bench
+  at ss_cold read -4 deg (loop A) and -14 deg (loop B) at the assists' worst points.
+  Plain caps on the assist outputs gave 5 to 27 deg. The case held, and the
+  series-zero caps were added for it.
 - C4: every unit of M14 and M12 with its gate tied to its source (startup, tt). The
   bench reported settle_us = 1e6 (not started), and both alive rows failed at
   1.7e-5 uA and 0.002 uA.
