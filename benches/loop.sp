@@ -49,8 +49,12 @@ while step < 21
   if step < 17
     let iin = (step - 8) * 1e-4
     alter Iin dc = $&iin
+    let point_ma = (step - 8)
+    let point_v = 0
   else
     let offset = offsets[step - 17]
+    let point_ma = 0
+    let point_v = offset
     alter Iin dc = 0
     alter Rload = 1e12
     alter Rforce = 1e-3
@@ -72,7 +76,11 @@ while step < 21
     let gain = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
     let gain_db = db(gain)
     let phase_deg = cph(gain)*180/pi
-    wrdata loop_{$loop}_{$&step}.txt gain_db phase_deg
+    * the point, as two constant columns: nominal output current (input times 10)
+    * and OUT's forced offset from mid-supply
+    let out_ma = gain_db*0 + point_ma
+    let out_forced_v = gain_db*0 + point_v
+    wrdata loop_{$loop}_{$&step}.txt gain_db phase_deg out_ma out_forced_v
     destroy $voltage_run $current_run
   end
   let step = step + 1

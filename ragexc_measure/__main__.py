@@ -160,12 +160,18 @@ def run_margin(options):
                     f"{name} {label}: crossover {crossing.frequency / 1e6:.4g} MHz, margin {crossing.margin_deg:.2f} deg"
                 )
                 if worst is None or crossing.margin_deg < worst[1].margin_deg:
-                    worst = (label, crossing)
+                    worst = (label, crossing, record)
 
         if worst is None:
             fail(f"{name}: no loop in {len(paths)} files reaches 0 dB, nothing to judge")
         comments.append(f"{name} worst point {worst[0]} at {worst[1].frequency / 1e6:.4g} MHz")
         figures.append((name, worst[1].margin_deg, ".2f"))
+        # the operating point of the worst crossing, from the record's constant columns
+        for column in options.point_columns:
+            values = worst[2].column(column)
+            if np.ptp(values) != 0:
+                fail(f"{worst[2].path}: column '{column}' is not constant, so it names no point")
+            figures.append((f"{name}_worst_{column}", values[0], ".6g"))
     return figures, comments
 
 
@@ -203,6 +209,12 @@ def build_parser():
     margin_command.add_argument("--frequency", default="frequency")
     margin_command.add_argument("--gain", default="gain_db")
     margin_command.add_argument("--phase", default="phase_deg")
+    margin_command.add_argument(
+        "--point-columns",
+        type=lambda text: [figure_name(part) for part in text.split(",")],
+        default=[],
+        help="constant columns that name each record's operating point; printed for the worst one",
+    )
     margin_command.add_argument("jobs", nargs="+", type=margin_job, metavar="FIGURE=PATTERN[,PATTERN]")
     margin_command.set_defaults(run=run_margin)
     return parser

@@ -84,3 +84,47 @@ def test_garbled_record(tmp_path, measure, loop_file):
     text[5] = text[5].replace("e", "x", 1)
     path.write_text("\n".join(text) + "\n")
     measure("margin", "pm_a_deg=loop_a_*.txt", signoff_dir=tmp_path).assert_failed("not a finite number")
+
+
+POINT_NAMES = ["frequency", "gain_db", "phase_deg", "out_ma", "out_forced_v"]
+
+
+@pytest.fixture
+def point_file(tmp_path, write_wrdata):
+    def write(name, loop, out_ma, out_forced_v, frequency=FREQUENCY):
+        gain_db, phase_deg = loop
+        constant = np.ones_like(frequency)
+        return write_wrdata(
+            tmp_path / name, POINT_NAMES, frequency, gain_db, phase_deg, constant * out_ma, constant * out_forced_v
+        )
+
+    return write
+
+
+@pytest.mark.parametrize("order", ["worst_first", "worst_last"])
+def test_worst_point_is_named(tmp_path, measure, point_file, order):
+    poor, good = (two_pole(3000, 3e3, 30e6), -5.0, 0.0), (two_pole(100, 3e3, 30e6), 3.0, 0.15)
+    first, last = (poor, good) if order == "worst_first" else (good, poor)
+    point_file("loop_a_0.txt", *first)
+    point_file("loop_a_1.txt", *last)
+    figures = measure(
+        "margin", "--point-columns", "out_ma,out_forced_v", "pm_a_deg=loop_a_*.txt", signoff_dir=tmp_path
+    ).figures
+    assert figures["pm_a_deg_worst_out_ma"] == -5.0
+    assert figures["pm_a_deg_worst_out_forced_v"] == 0.0
+
+
+def test_point_column_that_varies(tmp_path, measure, write_wrdata):
+    gain_db, phase_deg = two_pole(1000, 3e3, 30e6)
+    varying = np.linspace(0, 1, FREQUENCY.size)
+    write_wrdata(tmp_path / "loop_a_0.txt", POINT_NAMES, FREQUENCY, gain_db, phase_deg, varying, varying * 0)
+    measure(
+        "margin", "--point-columns", "out_ma", "pm_a_deg=loop_a_*.txt", signoff_dir=tmp_path
+    ).assert_failed("not constant")
+
+
+def test_point_column_missing(tmp_path, measure, loop_file):
+    loop_file("loop_a_0.txt", *two_pole(1000, 3e3, 30e6))
+    measure(
+        "margin", "--point-columns", "out_ma", "pm_a_deg=loop_a_*.txt", signoff_dir=tmp_path
+    ).assert_failed("no column 'out_ma'")

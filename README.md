@@ -97,7 +97,7 @@ make test         # pytest cases of the measurement package
 | rout | core at quiescent, OUT forced over mid-supply ±0.3 V in 5 mV steps | rout_min_kohm, both ends, profile |
 | transfer | core, DC sweep of ±0.8 mA input, straight-line fit over ±0.1 to ±0.8 mA | gain, gain_ok, XN - OUT and XP - OUT at ±8 mA, XIN - VMID at zero input, least VDS of both turnaround output devices |
 | ac | core, small-signal gain from the Norton input at quiescent | bw_mhz |
-| loop | blocks wired with Tian probes at both mirror gates and both assist outputs, -8 to +8 mA in 1 mA steps and four forced quiescent points | pm_a_deg, pm_b_deg |
+| loop | blocks wired with Tian probes at both mirror gates and both assist outputs, -8 to +8 mA in 1 mA steps and four forced quiescent points | pm_a_deg, pm_b_deg, and the output current or forced OUT offset of each one's worst point |
 | idle | whole IP, transient, supply current averaged (IREF included) | iq_ua |
 | startup | whole IP, supply ramped over 10 us, M14 and M12 timed into a 1 % band of a separate operating point | settle_us, M14's and M12's quiescent currents |
 | testmode | whole IP with the logic clocked at 10 MHz, normal mode then TEST_O and TEST_I, ATEST read in both phases, pad source kept on | test_gain_error_pct, V(OUT) and XP - OUT in test mode, IN's least distance to a rail |
