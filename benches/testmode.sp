@@ -58,8 +58,5 @@ meas tran vdd_min_v min v(vdd)
 let in_rail_margin_v = min(vdd_min_v - in_max_v, in_min_v)
 print in_rail_margin_v
 print normal_gain test_gain test_gain_error_pct
-meas tran phase_rise_1 when v(phase)=0.9 rise=1
-meas tran phase_rise_2 when v(phase)=0.9 rise=2
-meas tran en_test_rise when v(xdut.en_test)=0.9 rise=1
 .endc
 .end
