@@ -1,5 +1,8 @@
 * test_path: production test switches and sense resistors of ragexc
 
+* Ports differ from the plan's block table: ITEST is not a port, because the test leg
+* feeds XIN directly in the top; PARK_IN is added for the park switch (review case C1).
+
 .subckt test_path IN XIN OUT VMID ATEST ITEST_REF EN_IN PARK_IN EN_SENSE SEL_S SEL_R VDD VSS
 
 * tg_sense, OUT to the sense node
