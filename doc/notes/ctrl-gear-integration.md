@@ -14,4 +14,4 @@ The deck uses `.option method=gear`. With gear integration the sequence is corre
 
 ## Again at ff_hot
 
-With gear integration alone, the same check at ff, 1.98 V, 125 C reported S and R phases of 7 to 17 clocks instead of 32, PHASE edges away from R phases, and the input path not back in normal mode at the end; the testmode bench at ff_hot then read the same ATEST value in both windows. A copy with a maximum step of 0.1 ns passed with no failure, while maximum steps of 0.5 ns and 1 ns still failed, so the circuit is right and the integration is not. With `.option method=gear trtol=1` the check passes at tt, ss_hot and ff_hot, and the function and testmode benches use the same options.
+With gear integration alone, the same check at ff, 1.98 V, 125 C reported S and R phases of 7 to 17 clocks instead of 32, PHASE edges away from R phases, and the input path not back in normal mode at the end; the testmode bench at ff_hot then read the same ATEST value in both windows. A copy with a maximum step of 0.1 ns passed with no failure, while maximum steps of 0.5 ns and 1 ns still failed, so the circuit is right and the integration is not. With `.option method=gear trtol=1` the check passes with no failure at all five corners of the specification, and the function and testmode benches use the same options.
