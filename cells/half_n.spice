@@ -55,8 +55,9 @@ XMGAC VGA VBNC ga2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 XMGA ga2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dominant pole, Cc_N on the mirror gate
-* 78 x 78 um (about 12 pF). At 55 x 55 loop A kept only 42 deg at -5 to -3 mA,
-* ss_cold; the bandwidth row still has margin at this size.
+* 78 x 78 um (about 12 pF). At 55 x 55 loop A kept only 42 deg at -5 to -3 mA
+* (loop bench, ss_cold, schematic); at this size the ac bench still reads 1.78 MHz
+* or more at every corner.
 XCCN FN VSS sky130_fd_pr__cap_mim_m3_1 w=78 l=78
 
 * far-side assist FA_N, nfet pair comparing XN with OUT
@@ -77,7 +78,8 @@ XMFPU AN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1
 * assist loop compensation
 * The assist and AX_N form a loop of their own, closed through XN and so through
 * loop A's own dominant pole. With no cap on AN it crossed near 140 MHz with no
-* margin at ss_cold; a plain cap made a second integrator and left 5 to 27 deg.
+* margin at ss_cold; a plain cap made a second integrator and left 5 to 27 deg
+* (loop bench, ss_cold, schematic).
 * The cap in series with 20 k (zero near 2 MHz) keeps the assist proportional
 * around its crossover.
 XCAN anz VDD sky130_fd_pr__cap_mim_m3_1 w=44 l=44

@@ -26,9 +26,10 @@ XM12j OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps
 * Same device and current, each in its own n-well with the body on the source.
 * W/L = 120 keeps the follower near weak inversion, so it needs little VSG near
 * the rails. L = 1.5 is a compromise: the gate capacitance on XP puts a pole near
-* loop B's crossover, its frequency falling as 1/L^2 (240/2 left 42 deg at ff_hot), and
-* DIBL offsets XP from OUT as MB2's VDS grows (120/1 gave -39.3 dB THD at ff_hot,
-* 1.62 V). 270 um2 each, above the mismatch budget of design review R7.
+* loop B's crossover, its frequency falling as 1/L^2 (240/2 left 42 deg, loop bench,
+* ff_hot), and DIBL offsets XP from OUT as MB2's VDS grows (120/1 gave -39.3 dB,
+* thd bench, ff_hot, 1.62 V; both schematic). 270 um2 each, above the mismatch
+* budget of design review R7.
 XMB2 DP G_P XP XP sky130_fd_pr__pfet_01v8_lvt w=180 l=1.5 ad=29 as=29 pd=72 ps=72
 XLSP G_P G_P OUT OUT sky130_fd_pr__pfet_01v8_lvt w=180 l=1.5 ad=29 as=29 pd=72 ps=72
 
@@ -44,7 +45,8 @@ XMOPC XP VBPC op1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.5
 
 * fold: two long copies out of DP, MB1 from FP, one unit into FP
 * DP's sinks are copies of the shifter's sink, so MB2 carries 2 copies less one unit
-* and runs at LS_P's current. Plain units here left the two 11 % apart at ff_hot.
+* and runs at LS_P's current. Plain units here left the two 11 % apart
+* (operating point at ff_hot, schematic, before the first commit).
 XMDP1 DP VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=5.1 as=5.1 pd=13 ps=13
 XMDP2 DP VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=5.1 as=5.1 pd=13 ps=13
 XMB1 FP VGB DP VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -59,8 +61,9 @@ XMB1R VGB VGB gb2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 RGB gb2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=37
 
 * dominant pole, Cc_P on the mirror gate
-* 78 x 78 um (about 12 pF): loop B keeps 52 deg or more at every corner
-* with the 180/1.5 follower; less cap costs margin at ff_cold and ff_hot.
+* 78 x 78 um (about 12 pF): loop B keeps 51.9 deg or more at every corner with
+* the 180/1.5 follower (loop bench, schematic). At 55 x 55, with a 120/1 follower,
+* it had 52 deg at ff_cold.
 XCCP FP VDD sky130_fd_pr__cap_mim_m3_1 w=78 l=78
 
 * far-side assist FA_P, pfet pair comparing XP with OUT

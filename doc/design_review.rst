@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and who worked concrete cases
-through it by hand. A second reading of the plan against the specification added
-cases C1 to C6. Every case below held for the plan as written. The table gives the
-failing case, how bad it is, what we changed, and the run that now covers it.
-Figures quoted here come from the schematic at the corner named.
+The first review of the plan (the design review document) worked concrete cases R1 to
+R10 through it by hand, and a second reading of the plan against the specification
+added cases C1 to C6. Every case below held for the plan as written. The table gives
+the failing case, how bad it is, what was changed, and the run that now covers it.
+The failing-case figures of R1 to R10 are the review's own hand figures; every other
+figure here names its bench and corner and comes from the schematic.
 
 First review
 ------------
@@ -43,8 +44,9 @@ First review
        mirror input device, where the loop transconductance peaks.
      - Hides behind the phase-margin rows
      - The loop bench steps the output from -8 to +8 mA in 1 mA steps and reports the
-       worst point of each loop. Cc_N and Cc_P were sized at those points: loop A's
-       worst is at -5 to -3 mA at ss_cold, loop B's at +1 to +3 mA at ff_hot.
+       worst point of each loop and its output current. Cc_N and Cc_P were sized at
+       those points. In the CI run of the README (loop bench, schematic) loop A's
+       worst is 58.0 deg at -4 mA (ff_cold) and loop B's 51.9 deg at +3 mA (ff_hot).
      - loop, ac
    * - R4
      - One shared cascode bias clips the pfet turnaround near 1 to 1.5 mA at ss_cold

@@ -11,3 +11,5 @@ The kit's cells were instantiated as unknown modules, so Yosys did not know whic
 ## Fix
 
 The script reads the Liberty file with `read_liberty -lib` before elaboration, so every kit cell is known with its pin directions.
+
+The figures are from the synthesis log of `make logic`.

@@ -1,7 +1,7 @@
 # half_n, half_p: XN and XP sat off OUT because the follower and shifter currents differed
 
 ## What failed
-The transfer bench printed XN - OUT and XP - OUT of tens of millivolts at some output currents, where design review R2 asks for the follower to hold the mirror input on OUT.
+The transfer bench (schematic, before the first commit; that run's log was not kept) printed XN - OUT and XP - OUT of tens of millivolts at some output currents, where design review R2 asks for the follower to hold the mirror input on OUT.
 
 ## Cause
 The follower's current came from short unit sources while the shifter's came from the long feed device, so the two currents differed through the short devices' drain-voltage dependence (DIBL) and the mismatch between a unit and the long device. Equal-density follower and shifter only put XN on OUT when their currents are equal.

@@ -1,7 +1,7 @@
 # startup bench: the pfet's drain current has the opposite sign
 
 ## What failed
-The first startup bench reported M12 outside its band for the whole run at tt, with a healthy stage.
+The first startup bench reported M12 outside its band for the whole run at tt (startup bench, schematic, before the first commit), with a healthy stage.
 
 ## Cause
 ngspice reports a pfet's drain current as negative, and the bench formed M12's relative error against a reference taken with the wrong sign.

@@ -5,3 +5,5 @@ With 1440 um the switch met 15 ohm at every corner of the specification (13.0 oh
 Low R_u puts the sense node only 4 mA x 41.6 ohm = 0.166 V above VMID, instead of 0.22 V. The source of the pass device drops by the same amount, and at -40 C the slow lvt pfet has little gate drive to spare.
 
 The width went to 1760 um. The crossing now reads 14.0 ohm and the worst corner 10.9 ohm, at the cost of 0.54 uA instead of 0.44 uA of leakage at the top of the swing (ff, 125 C).
+
+Every figure in this note is from the unit testbench of the block (benches/blocks/test_path.sp) on the schematic, at the corner named, unless the note says otherwise.

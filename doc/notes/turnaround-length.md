@@ -1,7 +1,7 @@
 # input_ab: turnaround mirrors at L = 0.5 um put the gain 2 % off
 
 ## What failed
-The first input_ab used L = 0.5 um for the cascoded turnaround mirrors. The transfer bench at tt (schematic) fitted a gain about 2 % away from 10 A/A, and the error moved with the output current.
+The first input_ab used L = 0.5 um for the cascoded turnaround mirrors. The transfer bench at tt (schematic) fitted a gain about 2 % away from 10 A/A (transfer bench, tt, schematic, in the session before the first commit; the run's log was not kept).
 
 ## Cause
 At L = 0.5 um the mirror devices' own output conductance and the threshold shift with drain voltage (DIBL) are large enough that the remaining difference in drain voltage between the diode side and the output side, a few tens of millivolts with the low-voltage cascode, changes the mirrored current by a percent or more.
