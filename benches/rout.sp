@@ -16,7 +16,11 @@ option numdgt=7
 
 * 5 mV steps over the window
 dc Vforce -0.3 0.3 0.005
-wrdata rout.txt i(vforce)
+
+* headroom of each shifter's current source, printed at the least point
+let feed_n_vsd = v(vdd) - v(xdut.xhalf_n.g_n)
+let sink_p_vds = v(xdut.xhalf_p.g_p)
+wrdata rout.txt i(vforce) feed_n_vsd sink_p_vds
 
 * tracking of each half over the window, for the far-side handovers
 let xn_out = v(xdut.xn) - v(out)

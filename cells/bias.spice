@@ -10,7 +10,7 @@
 * nmos master, self-biased cascode diode
 * IREF enters the cascode gate node, so the IREF pin is also the VBNC net.
 * RN drops 0.2 V at 10 uA, which is the VDS left to every unit sink.
-RN IREF VBN VSS sky130_fd_pr__res_high_po_0p35 l=21
+XRN IREF VBN VSS sky130_fd_pr__res_high_po_0p35 l=21
 XMNC0a VBN IREF nmc VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNC0b VBN IREF nmc VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN0a nmc VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -21,7 +21,7 @@ XMN1a pm1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 XMN1b pm1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNC1a VBPC IREF pm1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNC1b VBPC IREF pm1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-RP VBP VBPC VSS sky130_fd_pr__res_high_po_0p35 l=21
+XRP VBP VBPC VSS sky130_fd_pr__res_high_po_0p35 l=21
 XMPC0a VBP VBPC pmc VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPC0b VBP VBPC pmc VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP0a pmc VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

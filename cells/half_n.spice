@@ -49,7 +49,7 @@ XMFN fn1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 
 * MA1 gate bias, replica diode under 35 k
 * DN sits 0.18 V below VDD, the most room the follower and AX_N can get.
-RGA VDD ga1 VSS sky130_fd_pr__res_high_po_0p35 l=37
+XRGA VDD ga1 VSS sky130_fd_pr__res_high_po_0p35 l=37
 XMA1R VGA VGA ga1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGAC VGA VBNC ga2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGA ga2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -83,7 +83,7 @@ XMFPU AN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1
 * The cap in series with 20 k (zero near 2 MHz) keeps the assist proportional
 * around its crossover.
 XCAN anz VDD sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-RAZ AN anz VSS sky130_fd_pr__res_high_po_0p35 l=21
+XRAZ AN anz VSS sky130_fd_pr__res_high_po_0p35 l=21
 
 * auxiliary device AX_N, in parallel with MA2
 XMAX XN AG DN VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=6.4 as=6.4 pd=16 ps=16

@@ -58,7 +58,7 @@ XMFPC FP VBPC fp1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.5
 XMGB gb1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGBC VGB VBPC gb1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB1R VGB VGB gb2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-RGB gb2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=37
+XRGB gb2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=37
 
 * dominant pole, Cc_P on the mirror gate
 * 78 x 78 um (about 12 pF): loop B keeps 51.9 deg or more at every corner with
@@ -83,7 +83,7 @@ XMFPD AN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 
 
 * assist loop compensation, as in the N half: cap with a 20 k series zero
 XCAP anz VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-RAZ AN anz VSS sky130_fd_pr__res_high_po_0p35 l=21
+XRAZ AN anz VSS sky130_fd_pr__res_high_po_0p35 l=21
 
 * auxiliary device AX_P, in parallel with MB2
 XMAX XP AG DP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=3.2 as=3.2 pd=8 ps=8

@@ -32,7 +32,7 @@ XMPLC XN VPT BP BP sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=19 as=19 pd=48 ps=48
 * pmos cascode gate shift: unit in, 60 k, unit out
 XMTP1 tp1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTP1C TN VBPC tp1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-RTP TN VPT VSS sky130_fd_pr__res_high_po_0p35 l=64
+XRTP TN VPT VSS sky130_fd_pr__res_high_po_0p35 l=64
 XMTN1C VPT VBNC tn1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTN1 tn1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -45,7 +45,7 @@ XMNLC XP VNT BN BN sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=6.4 as=6.4 pd=16 ps=1
 * nmos cascode gate shift
 XMTP2 tp2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTP2C VNT VBPC tp2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-RTN VNT TP VSS sky130_fd_pr__res_high_po_0p35 l=64
+XRTN VNT TP VSS sky130_fd_pr__res_high_po_0p35 l=64
 XMTN2C TP VBNC tn2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTN2 tn2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -95,6 +95,9 @@ def run_impedance(options):
         ("rout_high_end_kohm", rout_kohm[high], ".6g"),
         ("rout_min_at_v", voltage[lowest], ".8g"),
     ]
+    # what else the record holds at the least point (the shifters' headroom, say)
+    for column in options.at_least:
+        figures.append((f"{column}_at_min", record.column(column)[lowest], ".6g"))
     return figures, comments
 
 
@@ -192,6 +195,12 @@ def build_parser():
     impedance_command.add_argument("--sweep", required=True)
     impedance_command.add_argument("--current", required=True)
     impedance_command.add_argument("--figure", type=figure_name, default="rout_min_kohm")
+    impedance_command.add_argument(
+        "--at-least",
+        type=lambda text: [figure_name(part) for part in text.split(",")],
+        default=[],
+        help="columns whose values at the least point are printed as COLUMN_at_min",
+    )
     impedance_command.add_argument("file")
     impedance_command.set_defaults(run=run_impedance)
 

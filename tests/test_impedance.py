@@ -96,3 +96,26 @@ def test_ngspice_record(measure, column, low_end, high_end, lowest_v):
     assert figures["rout_high_end_kohm"] == pytest.approx(high_end, rel=1e-4)
     assert figures["rout_min_kohm"] == pytest.approx(677.966, rel=1e-4)
     assert figures["rout_min_at_v"] == pytest.approx(lowest_v, abs=1e-9)
+
+
+@pytest.mark.parametrize("curvature, lowest_index", [(0.1 * G, -1), (-0.1 * G, 0)])
+def test_columns_at_the_least_point(tmp_path, measure, write_wrdata, curvature, lowest_index):
+    voltage = sweep()
+    headroom = 0.5 - 0.2 * voltage
+    path = write_wrdata(
+        tmp_path / "rout.txt",
+        NAMES + ["headroom"],
+        voltage,
+        ngspice_digits(current(voltage, G, curvature)),
+        ngspice_digits(headroom),
+    )
+    figures = impedance(measure, path, "--at-least", "headroom").figures
+    assert figures["headroom_at_min"] == pytest.approx(headroom[lowest_index], abs=1e-6)
+
+
+def test_missing_column_at_the_least_point_fails(tmp_path, measure, write_wrdata):
+    voltage = sweep()
+    path = write_wrdata(tmp_path / "rout.txt", NAMES, voltage, ngspice_digits(current(voltage, G, 0.1 * G)))
+    measure(
+        "impedance", "--sweep", "v-sweep", "--current", "i(vforce)", "--at-least", "headroom", path
+    ).assert_failed("no column")
