@@ -5,6 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/ragexc.toml
 
 include mk/logic.mk
+include mk/crossings.mk
 
 .PHONY: all test function signoff results clean
 
