@@ -180,3 +180,56 @@ are not kept; planted faults with their own entries come with the fault list.
 - C3 was not simulated in its failing form (a cascode gate fixed for the peak
   current); only the fixed circuit is covered, by the c3 rows and rout.
 - C5 waits for the model.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as netlists, operating points and waveforms, and three
+of its figures were recomputed by decks of the review's own. Its failing-case figures
+below are from the CI run on commit b2b0eb1 (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - At ss_cold, with OUT forced across mid +-0.3 V, the P shifter's sink has 2 to
+       37 mV of VDS over the lower half of the window and the N shifter's feed falls to
+       31 mV at the top. The P assist's handover then takes rout to 23 kohm.
+     - Blocks rout at ss_cold
+     - @F1_FIX@
+     - rout (its least point, both ends, and the headroom of both shifters' current
+       sources at the least point); own row rout_mismatch (40 fixed seeds at ss_cold)
+   * - F2
+     - thd_8ma (1.4 dB), pm_loop_b (1.9 deg) and rout at ss_hot (73 kohm) had thin
+       margins before the wiring and the mismatch of the drawn core were added.
+     - Margin on thd_8ma, pm_loop_b and bandwidth
+     - @F2_FIX@
+     - the models configuration on the extracted core; own row thd_8ma_mismatch
+       (40 fixed seeds at ff_hot and 1.62 V)
+   * - F3
+     - The note on the shifter's feed guessed its cause; the operating points show the
+       P side's sink as well, and the assist's handover.
+     - Record
+     - The rout bench writes the headroom of both shifters' current sources across the
+       window and prints it at the least point. The note now carries the measured
+       operating points.
+     - rout (feed_n_vsd_at_min and sink_p_vds_at_min)
+   * - F4
+     - The logic netlist is made by a hand-written Verilog reader, and the simulated
+       logic is not the routed one.
+     - Upkeep
+     - Open. The benches are to include the routed block's netlist from OpenROAD's
+       write_cdl once the logic goes through the flow, and the reader then goes.
+     - listed in signoff/pending (logic_flow)
+   * - F5
+     - CI time rests on one transient: the testmode bench takes 542 s at its slowest
+       corner.
+     - CI time
+     - @F5_FIX@
+     - CI's printed time, in the README

@@ -1,10 +1,17 @@
-# half_n, half_p: the level shifter's feed runs out of headroom at the slow corners
+# half_n, half_p: the shifters' current sources leave saturation inside the rout window at ss_cold
 
 ## What failed
-The rout bench at ss_cold (schematic, in the CI run of the README) reads 23.0 kohm least, at OUT = mid - 0.165 V, with 244 kohm at the mid - 0.3 V end and 33.7 kohm at the mid + 0.3 V end, against 500 kohm wanted. The same run reads 891 kohm at tt.
+The rout bench at ss_cold (schematic, commit b2b0eb1) read 23.0 kohm least, at OUT = mid - 0.165 V, with 244 kohm at the mid - 0.3 V end and 33.7 kohm at the mid + 0.3 V end, against 500 kohm. The same run read 891 kohm at tt.
 
 ## Cause
-The cause below is the plan's headroom analysis (its main risk), which the position of the minimum agrees with; the feed devices' operating points were not printed. At 1.62 V and -40 C the shifter's feed device (the long pfet that feeds LS_N, and its copy in the P half) is left with tens of millivolts of VDS when OUT sits at the far end of the window. It leaves saturation, its current then follows OUT, and that change reaches OUT one for one through the replica. This is the far-side starvation foreseen by design review R1 and R9.
+The rout bench now writes the headroom of both shifters' current sources across the window. Rerun on commit b2b0eb1 (rout bench, ss_cold, schematic):
+
+| OUT - mid | -0.3 | -0.15 | -0.09 | 0 | +0.15 | +0.3 V |
+|---|---|---|---|---|---|---|
+| VSD of the N shifter's feed (VDD - G_N) | 0.605 | 0.455 | 0.395 | 0.305 | 0.157 | 0.031 V |
+| VDS of the P shifter's sink (G_P) | 0.002 | 0.037 | 0.082 | 0.169 | 0.318 | 0.467 V |
+
+The P shifter's sink is in triode over the whole lower half of the window, and the N shifter's feed over the top 0.15 V. Both shifters ran near 40 nA per square (nfet_01v8_lvt 60/0.5 and pfet_01v8_lvt 180/1.5 at 5 uA), where they need 0.51 V and 0.64 V at ss_cold. Where the sink starves, LS_P's current falls, G_P no longer tracks OUT, and the P assist takes over and holds XP about 37 mV above OUT. Its handover (XP - OUT from 3 to 36 mV between mid - 0.09 and mid - 0.21 V) is where rout is least. The earlier version of this note blamed the feed alone, from the plan's headroom analysis; the operating points show the sink, and the assist's handover, as well.
 
 ## Fix
-Not fixed in the first cut. The row is listed in signoff/pending with the figures at both ends of the window; the attempts to meet it (a feed that tracks OUT, or a shifter referred to the other rail) come in a later issue.
+The followers and shifters of both halves were redesigned for low density; the attempts and their figures are in the notes on rout at ss_cold for each half.
