@@ -19,13 +19,16 @@ test:
 function: logic
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
-# every bench at every corner, against the specification's rows
+# every bench at every corner, against the specification's rows, on both configurations
 signoff: logic
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # results table of the README, from the last full sign-off run
 results:
-	$(PYTHON) scripts/results_table.py build/signoff/ragexc/spec/values.csv README.md
+	$(PYTHON) scripts/results_table.py README.md \
+	  signoff/core.toml=build/signoff/core/spec/values.csv \
+	  signoff/ragexc.toml=build/signoff/ragexc/spec/values.csv
 
 clean:
 	rm -rf build
