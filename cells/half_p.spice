@@ -61,10 +61,18 @@ XMB1R VGB VGB gb2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 XRGB gb2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=37
 
 * dominant pole, Cc_P on the mirror gate
-* 78 x 78 um (about 12 pF): loop B keeps 51.9 deg or more at every corner with
-* the 180/1.5 follower (loop bench, schematic). At 55 x 55, with a 120/1 follower,
-* it had 52 deg at ff_cold.
+* 78 x 78 um (about 12 pF). With the 180/1.5 follower and no Miller cap, loop B
+* kept only 50.1 deg at ff_hot (loop bench, schematic); at 55 x 55, with a 120/1
+* follower, it had 52 deg at ff_cold.
 XCCP FP VDD sky130_fd_pr__cap_mim_m3_1 w=78 l=78
+
+* pole splitting, Miller cap across M11
+* Bottom plate (c1) on FP, so its parasitic lands on the dominant node. 18 x 18 um
+* (0.65 pF) lifts loop B from 50.1 to 64.4 deg at ff_hot and costs the ac bench
+* 1.79 to 1.77 MHz at ss_hot; 12 x 12 gave 57.2 deg and 20 x 20 gave 67.1 deg, but
+* every step up takes a few hundredths of a dB off thd_8ma at ff_hot, 1.62 V (loop,
+* ac and thd benches, schematic).
+XCM XP FP sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * far-side assist FA_P, pfet pair comparing XP with OUT
 * The XP side is twice as wide, so AN stays low (AX_P off) until XP rises about
