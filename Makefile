@@ -1,10 +1,11 @@
-# ragexc: logic netlist, tests, benches and sign-off
+# ragexc: logic netlist, drawn core, tests, benches and sign-off
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/ragexc.toml
 
 include mk/logic.mk
+include mk/layout.mk
 
 .PHONY: all test function signoff results clean
 

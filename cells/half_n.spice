@@ -88,15 +88,5 @@ XRAZ AN anz VSS sky130_fd_pr__res_high_po_0p35 l=21
 * auxiliary device AX_N, in parallel with MA2
 XMAX XN AG DN VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=6.4 as=6.4 pd=16 ps=16
 
-* wire estimates from the floorplan, until the drawn cell replaces them
-* About 0.1 fF/um with neighbours: XN runs 600 um (array centre to the follower,
-* the assist pair and the cell edge), GN is a 60 um gate bus and its run to the
-* fold, the others are local.
-CW_XN XN VSS 60f
-CW_GN GN VSS 40f
-CW_FN FN VSS 20f
-CW_DN DN VSS 20f
-CW_G_N G_N VSS 20f
-CW_AN AN VSS 20f
 
 .ends half_n

@@ -1,0 +1,25 @@
+# drawn core: GDS of the output branch cells, their strap budget, and the layout pictures
+
+LAYOUT_BUILD ?= build/layout
+LAYOUT_MAGIC ?= magic
+LAYOUT_PYTHON ?= python3
+LAYOUT_KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+LAYOUT_CELLS = half_n half_p
+LAYOUT_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+layout: $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
+	$(LAYOUT_PYTHON) scripts/strap_budget.py --dir $(LAYOUT_BUILD) $(LAYOUT_CELLS)
+
+# A failed run leaves no GDS, so the next make draws the cell again.
+$(LAYOUT_BUILD)/%.gds: layout/ragexc_core.tcl mk/layout.mk
+	@test -f "$(LAYOUT_RC)" || { echo "layout: $(LAYOUT_RC) not found (PDK_ROOT)" >&2; exit 1; }
+	@mkdir -p $(@D)
+	LAYOUT_OUT=$(@D) LAYOUT_CELLS=$* $(LAYOUT_MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) $< \
+	  > $(@D)/$*.log 2>&1 || { tail -20 $(@D)/$*.log >&2; rm -f $@; exit 1; }
+	@grep "Magic DRC" $(@D)/$*.log
+
+layout-png: $(LAYOUT_CELLS:%=doc/layout_%.png)
+
+doc/layout_%.png: $(LAYOUT_BUILD)/%.gds scripts/layout_png.py
+	$(LAYOUT_KLAYOUT_PYTHON) scripts/layout_png.py --outdir doc $<
