@@ -88,15 +88,5 @@ XRAZ AN anz VSS sky130_fd_pr__res_high_po_0p35 l=21
 * auxiliary device AX_P, in parallel with MB2
 XMAX XP AG DP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=3.2 as=3.2 pd=8 ps=8
 
-* wire estimates from the floorplan, until the drawn cell replaces them
-* About 0.1 fF/um with neighbours: XP runs 600 um (array centre to the follower,
-* the assist pair and the cell edge), GP is a 100 um gate bus and its run to the
-* fold, the others are local.
-CW_XP XP VSS 60f
-CW_GP GP VSS 40f
-CW_FP FP VSS 20f
-CW_DP DP VSS 20f
-CW_G_P G_P VSS 20f
-CW_AN AN VSS 20f
 
 .ends half_p

@@ -236,14 +236,16 @@ proc drop {name x y {from m2}} {
     hit $name $x
 }
 
-# two risers of different nets must not share a column where their spans overlap
+# two risers must not share a column where their spans overlap, nor two of one net
+# end on one track a via apart
 proc check_risers {} {
     foreach a $::risers {
         lassign $a na xa ya1 ya2
         foreach b $::risers {
             lassign $b nb xb yb1 yb2
-            if {$na ne $nb && abs($xa - $xb) < 0.45 &&
-                min(max($ya1, $ya2), max($yb1, $yb2)) > max(min($ya1, $ya2), min($yb1, $yb2))} {
+            set dx [expr {abs($xa - $xb)}]
+            set overlap [expr {min(max($ya1, $ya2), max($yb1, $yb2)) - max(min($ya1, $ya2), min($yb1, $yb2))}]
+            if {$dx < 0.45 && (($na ne $nb && $overlap > 0) || ($na eq $nb && $dx > 0.001 && $overlap >= 0))} {
                 error "risers of $na and $nb meet near x = $xa"
             }
         }
@@ -399,7 +401,7 @@ proc iso {xa yc} {
     place shift [expr {$xa - $d}] $yc
     place follow [expr {$xa + $d}] $yc
     set hd [expr {$w / 2.0 + 0.44}]
-    set yi1 [expr {$yc - $hd - 0.4}]
+    set yi1 [expr {$yc - $hd - 1.1}]
     set yi2 [expr {$yc + $hd + 0.4}]
     set tk [expr {$nwell ? "n" : "p"}]
     foreach r {shift follow} {
@@ -411,6 +413,8 @@ proc iso {xa yc} {
         foreach x [list $xt1 $xt2] {
             tap $tk [expr {$x - 0.205}] [expr {$yc - $w / 2.0}] [expr {$x + 0.205}] [expr {$yc + $w / 2.0}]
         }
+        set yt [expr {$yc - $hd - 0.55}]
+        tap $tk [expr {$xt1 - 0.205}] [expr {$yt - 0.205}] [expr {$xt2 + 0.205}] [expr {$yt + 0.205}]
         set sx1 [expr {$xt1 - 0.2}]
         set sx2 [expr {$xt2 + 0.2}]
         if {$r eq "follow"} {set sx1 [expr {min($sx1, $G(xrise) - 0.2)}]}
@@ -482,7 +486,12 @@ proc half {cell} {
         set x [expr {$x - $wd / 2.0 - 1.4}]
     }
     set xb1 [expr {$x - 0.6}]
-    set x [expr {$ix2 + 2.2}]
+    # the assist pair clears band C's long copies, so its loads can sit over it
+    set x 5.0
+    foreach r {diode feed copy1 copy2} {
+        set x [expr {$x + [lindex $S($r) 4] * ([lindex $S($r) 3] + 0.29) + 2.29}]
+    }
+    set x [expr {max($ix2 + 2.2, $x + 1.0)}]
     foreach r {pair1a pair2 pair1b} {
         set wd [expr {[lindex $S($r) 4] * ([lindex $S($r) 3] + 0.29) + 0.29}]
         place $r [expr {$x + $wd / 2.0}] $yb2
@@ -497,16 +506,16 @@ proc half {cell} {
     set G(xb2) $xb2
 
     # band B rail taps on both sides of the isolated pair, down to the mirror rail
-    tap $kl $xb1 [expr {$T(rlo) - 0.205}] [expr {$ix1 - 1.0}] [expr {$T(rlo) + 0.205}]
-    tap $kl [expr {$ix2 + 1.0}] [expr {$T(rlo) - 0.205}] $xb2 [expr {$T(rlo) + 0.205}]
+    tap $kl $xb1 [expr {$T(rlo) - 0.205}] [expr {$ix1 - 1.8}] [expr {$T(rlo) + 0.205}]
+    tap $kl [expr {$ix2 + 1.8}] [expr {$T(rlo) - 0.205}] $xb2 [expr {$T(rlo) + 0.205}]
     foreach xr [list [expr {$xb1 + 0.5}] [expr {$xb2 - 0.5}]] {
         drop rlo $xr 1.5
         vpt 2 $xr 1.5
     }
     if {$kl eq "n"} {
         set yw [expr {$yb2 + $hb2 + 0.3}]
-        rect nwell [expr {$xb1 - 0.4}] [expr {$T(rlo) - 0.6}] [expr {$ix1 - 0.7}] $yw
-        rect nwell [expr {$ix2 + 0.7}] [expr {$T(rlo) - 0.6}] [expr {$xb2 + 0.4}] $yw
+        rect nwell [expr {$xb1 - 0.4}] [expr {$T(rlo) - 0.6}] [expr {$ix1 - 1.5}] $yw
+        rect nwell [expr {$ix2 + 1.5}] [expr {$T(rlo) - 0.6}] [expr {$xb2 + 0.4}] $yw
     }
 
     # bias stacks: sink source to the rail, cascode source on the sink drain
@@ -571,18 +580,28 @@ proc upper {} {
         set y [expr {$y + 0.7}]
     }
     set T(rhi) [expr {$y + 0.2}]
+
     set roles {diode feed copy1 copy2 fold replica aux load1 load2 pull}
     set hc [tcl::mathfunc::max {*}[lmap r $roles {hh $r}]]
     set yc [expr {$T(rhi) + 0.75 + $hc}]
     set T(rtop) [expr {$yc + $hc + 0.75}]
-    set x 5.0
-    foreach r $roles {
+
+    # each assist load sits over its pair device, drain column on drain column;
+    # the others fill the band from the left, around the loads
+    foreach {r p} {load1 pair1a load2 pair2} {
         lassign $S($r) name type wall l nf
-        set wd [expr {$nf * ($l + 0.29) + 0.29}]
-        if {$r eq "aux"} {set x [expr {$x + 0.8}]}
-        place $r [expr {$x + $wd / 2.0}] $yc
+        place $r [expr {[col $p 1] - ($l + 0.29) / 2.0}] $yc
+    }
+    set keep [list [expr {$D(load1,x1) - 1.6}] [expr {$D(load2,x2) + 1.6}]]
+    set x 5.0
+    foreach r {diode feed copy1 copy2 fold replica aux pull} {
+        lassign $S($r) name type wall l nf
+        set wd [expr {$nf * ($l + 0.29) + 0.29 + ($r eq "aux" ? 0.8 : 0)}]
+        if {$x + $wd > [lindex $keep 0] && $x < [lindex $keep 1]} {set x [lindex $keep 1]}
+        place $r [expr {$x + $wd / 2.0 + ($r eq "aux" ? 0.4 : 0)}] $yc
         set x [expr {$x + $wd + ($nf == 1 ? 1.6 : 2.0)}]
     }
+    set x [expr {max($x, [lindex $keep 1])}]
     set xc2 [expr {$x - 1.0}]
 
     # band C taps and well
@@ -689,7 +708,7 @@ proc caps {} {
     hit f 1.3
 
     # assist cap: bottom plate up to the top rail, top plate to the zero resistor
-    rect m3 [expr {$D(ca,x2) - 4.0}] [expr {$D(ca,y2) - 1.0}] $D(ca,x2) $ytop
+    rect m3 $D(ca,x1) [expr {$D(ca,y2) - 1.0}] [expr {$D(ca,x1) + 4.0}] $ytop
     set xz $D(rzero,x)
     set yz [expr {$D(ca,y2) + 2.0}]
     rect m4 [expr {$xz - 0.8}] [expr {$D(ca,y2) - 1.0}] [expr {$xz + 0.8}] [expr {$yz + 0.6}]
