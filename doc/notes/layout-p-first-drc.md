@@ -6,7 +6,7 @@ The first drawing of half_p (Magic's full DRC in the layout script) gave 15 erro
 ## Causes
 - nwell.2a: band B's n-well (bias stacks and assist pair, tied to VDD) ended 0.7 um from the isolated wells of MB2 and LSP, which need 1.27 um. In half_n the same spot holds only the deep n-well's ring, so the rule never showed there.
 - LU.3: MB2 and LSP are 18 fingers of 1.5 um, 32.5 um of diffusion each, and their wells had taps only in the columns at both ends, so the middle fingers sat about 16 um from a tap.
-- met2.2: the drain riser of MFA2's counterpart MFB2 and the drain drop of a band C device both landed on the AN track 0.3 um apart, so their via pads were 0.02 um apart. The riser check of the layout script only looked at risers of different nets.
+- met2.2: MFB2's drain riser and a drop from band C to AN (by its position, the pull-down MFPD's drain) landed on the AN track 0.3 um apart, so their via pads were 0.02 um apart. The riser check of the layout script only looked at risers of different nets.
 
 ## Fixes
 - Band B's wells and rail taps stop 1.5 um and 1.8 um short of the isolated block.
