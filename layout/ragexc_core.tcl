@@ -179,6 +179,13 @@ proc place {role x y} {
     array set D [list $role,type $type $role,w $w $role,l $l $role,nf $nf \
         $role,x [expr {($x1 + $x2) / 2.0}] $role,y [expr {($y1 + $y2) / 2.0}] \
         $role,x1 $x1 $role,y1 $y1 $role,x2 $x2 $role,y2 $y2]
+
+    # Below L = 0.4 um a lone gate contact's met1 is under the least area, so both
+    # rows of a device's gate contacts are joined (the mirror array has dummy gates).
+    if {[string match ?fet* $type] && $l < 0.4 && $role ne "array"} {
+        gate $role t 0 [expr {$nf - 1}]
+        gate $role b 0 [expr {$nf - 1}]
+    }
 }
 
 proc pitch {role} {expr {$::D($role,l) + 0.29}}
@@ -485,7 +492,7 @@ proc half {cell} {
         place $casc $x $yb2
         set x [expr {$x - $wd / 2.0 - 1.4}]
     }
-    set xb1 [expr {$x - 0.6}]
+    set xb1 [expr {min($x - 0.6, $G(ax1) - 1.5)}]
     # the assist pair clears band C's long copies, so its loads can sit over it
     set x 5.0
     foreach r {diode feed copy1 copy2} {
@@ -502,7 +509,7 @@ proc half {cell} {
         place $r [expr {$x + $wd / 2.0}] $yb1
         set x [expr {$x + $wd + 1.4}]
     }
-    set xb2 [expr {$x - 0.8}]
+    set xb2 [expr {max($x - 0.8, $G(ax2) + 1.5)}]
     set G(xb2) $xb2
 
     # band B rail taps on both sides of the isolated pair, down to the mirror rail
@@ -691,7 +698,7 @@ proc caps {} {
     lassign $S(ca) name type wall l nf
     set xa [expr {$D(cc,x2) + 1.5}]
     place ca [expr {$xa + ($wall + 1.86) / 2.0}] [expr {$y0 + ($l + 0.4) / 2.0}]
-    set width [expr {$D(ca,x2) + 1.5}]
+    set width [expr {max($D(ca,x2), $D(rzero,x2) + 1.0) + 1.5}]
     set ytop $G(yrail)
     rect m3 0 0 $width 3.0
     rect m3 0 $ytop $width [expr {$ytop + 3.0}]
@@ -710,10 +717,11 @@ proc caps {} {
     # assist cap: bottom plate up to the top rail, top plate to the zero resistor
     rect m3 $D(ca,x1) [expr {$D(ca,y2) - 1.0}] [expr {$D(ca,x1) + 4.0}] $ytop
     set xz $D(rzero,x)
+    set xt [expr {min($xz, $D(ca,x1) + $wall - 0.8)}]
     set yz [expr {$D(ca,y2) + 2.0}]
-    rect m4 [expr {$xz - 0.8}] [expr {$D(ca,y2) - 1.0}] [expr {$xz + 0.8}] [expr {$yz + 0.6}]
-    rect m3 [expr {$xz - 0.6}] [expr {$yz - 0.5}] [expr {$xz + 0.6}] [expr {$yz + 0.5}]
-    vpt 3 $xz $yz
+    rect m4 [expr {$xt - 0.8}] [expr {$D(ca,y2) - 1.0}] [expr {$xt + 0.8}] [expr {$yz + 0.6}]
+    rect m3 [expr {$xt - 0.6}] [expr {$yz - 0.5}] [expr {max($xt, $xz) + 0.6}] [expr {$yz + 0.5}]
+    vpt 3 $xt $yz
     vpt 2 $xz $yz
     wire m2 $xz $yz $xz $G(rzero,top)
     vpt 1 $xz $G(rzero,top)
