@@ -193,8 +193,6 @@ proc col {role k} {expr {$::D($role,x) + ($k - $::D($role,nf) / 2.0) * [pitch $r
 proc finger {role f} {expr {[col $role $f] + [pitch $role] / 2.0}}
 proc ptype {role} {string match p* $::D($role,type)}
 proc padoff {role} {expr {$::D($role,w) / 2.0 + ([ptype $role] ? 0.32 : 0.275)}}
-proc width {role} {expr {$::D($role,x2) - $::D($role,x1)}}
-proc height {role} {expr {$::D($role,y2) - $::D($role,y1)}}
 
 # met2 bar over one half of a device (lo, hi, all), joined to its columns by via1
 proc bar {role half cols {x1 ""} {x2 ""}} {
@@ -294,6 +292,7 @@ proc cuts {n extent} {
 proc mirror {xc} {
     global D S G
     lassign $S(out) name type wall l fu
+    if {$fu % 2} {error "mirror units need an even number of fingers, so that units meet on sources"}
     set w [expr {$wall / double($fu)}]
     set nf [expr {11 * $fu + 4}]
     set S(array) [list [lindex $S(in) 0]_$name $type [expr {$w * $nf}] $l $nf]

@@ -84,6 +84,7 @@ The project needs the sign-off command `signoff` on PATH, ngspice, Yosys, the SK
 ```
 make function     # main job: the whole IP with its logic, function bench at tt
 make test         # pytest cases of the measurement package
+make layout       # drawn core: GDS of half_n and half_p and their strap budget (doc/layout.md)
 ```
 
 `make signoff` runs every bench at every corner against the specification's rows, and `make results` then rewrites the table above. `.ci/run` installs what it uses, builds the logic netlist, runs the tests and the whole sign-off, and prints the pending list; on this machine (8 cores) it took 698 s, of which the sign-off's simulations took 644 s.

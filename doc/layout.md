@@ -1,0 +1,69 @@
+# Drawn core: half_n and half_p
+
+The drawn core is the output branch, the cells half_n and half_p. Both are drawn by one Magic Tcl script, layout/ragexc_core.tcl, which places the kit's generated devices (`magic::gencell sky130::...`) at explicit positions and wires them with paint, vias and labels. The two halves are complements of each other, so one set of procedures draws both: each device has a role (mirror input, follower, shifter, feed copy and so on), and a short table per cell at the top of the script gives each role its instance, type, W, L and fingers. `make layout` writes build/layout/half_n.gds and half_p.gds, and `make layout-png` writes the pictures doc/layout_half_n.png and doc/layout_half_p.png.
+
+![half_n](layout_half_n.png)
+
+## Floorplan
+
+From the bottom edge up, each cell holds:
+
+- The mirror's rail (VSS in half_n, VDD in half_p) in met3 along the bottom edge, with the output mirror over it. The mirror is one row: the input unit (M13 or M11) in the middle, five output units on each side and two dummy fingers at each end whose gate, source and drain are all on the rail. Every source and drain column is a stack of via1 and via2 up to two met3 straps under the row, the rail below the row's centre and OUT above it, and OUT continues through via3 into a met4 plate over the whole row down to the bottom edge. M13 and M11 share the source columns and straps of the output units.
+- Channel 1: met1 tracks for the mirror gate, the mirror input, the sense tap and the sink bias, and band B's rail tap.
+- Band B: the follower and the shifter side by side in the middle, same orientation, each in its own well with its body on its source (in half_n an isolated p-well, with the deep n-well's ring and divider tied to VDD; in half_p an n-well each). The bias stacks (cascode over sink) are on the left, the far-side assist pair (MFA1a, MFA2, MFA1b in that order) and its four tail devices on the right.
+- Channel 2: met1 tracks for the loop nets.
+- Band C: the four long copies (feed, diode, two fold copies) with one gate bar, the fold device, its gate replica, the auxiliary device, the assist loads (each over its pair device, drain column on drain column) and the pull device, then the two resistors in the substrate.
+- Cc and the assist cap (cap_mim_m3_1, 78 x 78 um and 44 x 44 um) over bands B and C, and the other rail in met3 along the top edge.
+
+Only met1 and met2 run under the caps: tracks are met1 and every device terminal reaches its track through a met2 riser. The caps are not over the output mirror, because the 8 mA straps there use met3 and met4, and the MIM's bottom plate is met3.
+
+The sense tap is the mirror's OUT drain column next to the input unit. Its met2 strip goes straight up into the shifter's source bar and lands on the sense track, which takes it to the assist pair's OUT-side gate, so no load current flows in it. The input unit's drain columns are joined above the row and go up into the follower's source bar in the same way.
+
+The P mirror is drawn with 10 um fingers (six per 60/1 unit), so that it stays one row of 70 fingers (90 um) like the N mirror. The long copies are drawn with 16 um (half_n) and 8 um (half_p) fingers, so that all four fit in one row under Cc. Both differ from the 5 um fingers that the cells' junction estimates assume, and the extracted netlists carry the drawn junctions.
+
+## Ports
+
+The signal ports are met1 labels at the left edge. The mirror gate and the assist output come out twice (GN and FN, AN and AG), and the level above joins them.
+
+| port (half_n / half_p) | layer | place |
+| --- | --- | --- |
+| OUT | met4 | bottom edge, under the mirror |
+| VSS / VDD | met3 | bottom edge rail |
+| VDD / VSS | met3 | top edge rail |
+| XN / XP, FN / FP, GN / GP, AN, AG | met1 | left edge |
+| VBN, VBNC, VBP, VBPC | met1 | left edge (VBPC in half_n and VBNC in half_p connect to nothing) |
+
+## Strap budget
+
+Design review R8 keeps every 8 mA path below 0.3 ohm from finger to pin, because capacitance-only extraction cannot see it. The layout script records each strap and via array of the OUT and rail paths as it draws them (build/layout/CELL_straps.tsv), and scripts/strap_budget.py adds them up with the sheet and contact resistances of the kit's ngspice model library, interconnect corners: rm1 to rm4 per square, rcl1 (mcon), rcvia, rcvia2 and rcvia3 per cut. It judges the typical corner and the high-resistance, low-capacitance corner, and `make layout` fails on a miss. A path starts at the finger's local interconnect, since the diffusion contacts belong to the device. Strips that collect current evenly along their length count half their resistance, and the rail path carries the mirror input's tenth as well (1.1 times 8 mA).
+
+| cell | path | typical (ohm) | high resistance (ohm) |
+| --- | --- | --- | --- |
+| half_n | OUT | 0.113 | 0.253 |
+| half_n | VSS | 0.105 | 0.237 |
+| half_p | OUT | 0.055 | 0.103 |
+| half_p | VDD | 0.051 | 0.097 |
+
+Figures from `make layout` (scripts/strap_budget.py) at the commit that added this file. In half_n most of it is the mcon, via1 and via2 cuts of the 20 output drain columns; half_p has 30 of twice the length.
+
+## Checks
+
+`signoff run signoff/core.toml --only drc,lvs,pex` passes DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction for both cells. The script runs Magic's full DRC itself after writing the GDS and fails on an error, and it stops before writing anything if two met2 risers of different nets would share a column, or two of one net would end on one track less than a via apart.
+
+| figure | half_n | half_p |
+| --- | --- | --- |
+| area (um2) | 12534 | 13196 |
+| wiring capacitance (fF) | 1776 | 2074 |
+
+Figures from `signoff run signoff/core.toml --only drc,lvs,pex`. On the extracted netlists the core bench reads 2.63 MHz (N half) and 1.97 MHz (P half) at tt, against 2.70 and 2.01 MHz on the schematics without the wire estimates (`signoff sim signoff/core.toml core --corner tt`, with and without --schematic).
+
+## Changing a device size
+
+Edit the device's row in the table of its cell at the top of the script: W is the total width and the finger width is W over fingers, so keep fingers such that each finger stays within about 10 um. For example, a follower and shifter of 120/0.35 in half_n are
+
+```
+    follow   MA2    nfet_01v8_lvt     120    0.35 24
+    shift    LSN    nfet_01v8_lvt     120    0.35 24
+```
+
+Every position follows from the sizes: bands grow, the cell widens when band C needs it, and the assist pair moves to clear band C's long copies. Then change the same device in cells/half_n.spice or cells/half_p.spice, run `make layout`, and `signoff extract signoff/core.toml half_n` for the match. If the riser check stops the build, the message names the two nets and the column. The mirror units (M13, M14, M11, M12) need an even number of fingers, so that units meet on source columns; the script stops otherwise.
