@@ -155,7 +155,7 @@ proc label_port {name layer x1 y1 x2 y2} {
     port $name use [expr {$name in {VDD VSS} ? "power" : "signal"}]
 }
 
-# devices: D(name,key) holds type, w (one finger), l, nf, x, y (centre)
+# devices by role: D(role,key) holds type, w (one finger), l, nf, centre x, y and bounds
 proc place {role x y} {
     global D S
     lassign $S($role) name type wall l nf
@@ -460,7 +460,6 @@ proc half {cell} {
     foreach {role name type wall l nf} $sizes($cell) {set S($role) [list $name $type $wall $l $nf]}
     array set G $ports($cell)
     set kl [expr {[string match p* [lindex $S(out) 1]] ? "n" : "p"}]
-    set kh [expr {$kl eq "p" ? "n" : "p"}]
     set G(kind_lo) $kl
     set portorder [list OUT $G(x) $G(f) $G(g) AN AG VBN VBNC VBP VBPC VDD VSS]
     load $cell -force
@@ -509,7 +508,6 @@ proc half {cell} {
         set x [expr {$x + $wd + 1.4}]
     }
     set xb2 [expr {max($x - 0.8, $G(ax2) + 1.5)}]
-    set G(xb2) $xb2
 
     # band B rail taps on both sides of the isolated pair, down to the mirror rail
     tap $kl $xb1 [expr {$T(rlo) - 0.205}] [expr {$ix1 - 1.8}] [expr {$T(rlo) + 0.205}]
