@@ -1,4 +1,4 @@
-# ragexc: logic netlist, tests, benches and sign-off
+# ragexc: logic netlist, drawn core, tests, benches and sign-off
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -6,6 +6,7 @@ CONFIG = signoff/ragexc.toml
 
 include mk/logic.mk
 include mk/crossings.mk
+include mk/layout.mk
 
 .PHONY: all test function signoff results clean
 
