@@ -73,6 +73,7 @@ set sizes(half_p) {
     rzero    RAZ    res_high_po_0p35    0.35 21    1
     cc       XCCP   cap_mim_m3_1       78    78    1
     ca       XCAP   cap_mim_m3_1       44    44    1
+    cm       XCM    cap_mim_m3_1       18    18    1
 }
 
 # port names by function; the two halves are complements of each other
@@ -728,6 +729,51 @@ proc caps {} {
     vpt 1 $xr $G(rbias,top)
     wire m2 $xr $G(rbias,top) $xr [expr {$ytop + 1.0}]
     vpt 2 $xr [expr {$ytop + 1.0}]
+
+    if {[info exists S(cm)]} miller
+}
+
+# Miller cap (a cell with role cm) over the assist cap, clear of the assist cap's
+# bottom-plate strip and top-plate tab. The generator brings each MIM's bottom plate up
+# to a met4 strip along its right side, so Cc's top plate (the f node) is open to met4
+# only on its other sides, and no met3 may come within 1.34 um of a MIM (capm.11).
+# Top plate (x node): met4 up to a run above Cc, a met2 riser at the left edge down to
+# the x2 track. Bottom plate (f node): met3 tab, met4 down the gap between Cc and the
+# assist cap and along under Cc's bottom edge, up into Cc's top plate.
+proc miller {} {
+    global D S G T TX
+    lassign $S(cm) name type wall l nf
+    place cm [expr {$D(ca,x1) + 7.5 + ($wall + 1.86) / 2.0}] \
+        [expr {$D(ca,y2) + 4.1 + ($l + 0.4) / 2.0}]
+    if {$D(cm,y2) > $D(cc,y2) - 0.5 || $D(cm,x2) > $D(ca,x2)} {
+        error "the Miller cap does not fit over the assist cap"
+    }
+
+    set yr [expr {$D(cc,y2) + 0.65}]
+    if {$yr + 0.5 > $G(yrail)} {error "no room for the Miller cap's run above Cc"}
+    set xt $D(cm,x)
+    rect m4 [expr {$xt - 0.8}] [expr {$D(cm,y2) - 1.0}] [expr {$xt + 0.8}] [expr {$yr + 0.3}]
+    rect m4 0.5 [expr {$yr - 0.3}] [expr {$xt + 0.8}] [expr {$yr + 0.3}]
+    rect m3 0.5 [expr {$yr - 0.3}] 1.1 [expr {$yr + 0.3}]
+    vpt 3 0.8 $yr
+    vpt 2 0.8 $yr
+    lappend ::risers [list x2 0.8 $yr $T(x2)]
+    check_risers
+    wire m2 0.8 $yr 0.8 $T(x2)
+    vpt 1 0.8 $T(x2)
+    wire m1 0.5 $T(x2) [tcl::mathfunc::min {*}$TX(x2)] $T(x2) 0.32
+
+    set ym $D(cm,y)
+    set xv [expr {$D(cm,x1) - 2.2}]
+    set xg [expr {$D(cc,x2) + 0.8}]
+    set yb [expr {$D(cc,y1) - 0.7}]
+    if {$yb - 0.3 < $G(ytop) + 0.4} {error "no room for the Miller cap's run under Cc"}
+    rect m3 [expr {$xv - 0.6}] [expr {$ym - 0.6}] [expr {$D(cm,x1) + 0.5}] [expr {$ym + 0.6}]
+    vpt 3 $xv $ym
+    rect m4 [expr {$xg - 0.35}] [expr {$ym - 0.5}] [expr {$xv + 0.5}] [expr {$ym + 0.5}]
+    rect m4 [expr {$xg - 0.35}] [expr {$yb - 0.3}] [expr {$xg + 0.35}] [expr {$ym + 0.5}]
+    rect m4 [expr {$D(cc,x2) - 4.5}] [expr {$yb - 0.3}] [expr {$xg + 0.35}] [expr {$yb + 0.3}]
+    rect m4 [expr {$D(cc,x2) - 4.5}] [expr {$yb - 0.3}] [expr {$D(cc,x2) - 3.5}] [expr {$D(cc,y1) + 1.5}]
 }
 
 # build: each cell with its GDS and strap record, then Magic's DRC for quick feedback.
