@@ -37,6 +37,7 @@ set sizes(half_n) {
     rzero    RAZ    res_high_po_0p35    0.35 21    1
     cc       XCCN   cap_mim_m3_1       78    78    1
     ca       XCAN   cap_mim_m3_1       44    44    1
+    cm       XCMN   cap_mim_m3_1       18    18    1
 }
 
 set sizes(half_p) {
