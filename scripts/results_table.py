@@ -13,6 +13,11 @@ least for a lower limit, the greatest for an upper one, the one farthest from
 the middle for a window), that corner, the netlist kind and the bench deck
 that made it. A row with no value in VALUES_CSV is an error: a table that
 leaves rows out is never written.
+
+The netlist column of values.csv reads "schematic" for every run of a
+configuration of kind models, even where [[cell]] entries give cells a layout
+and those cells are simulated as extracted. The table names such runs by the
+cells that were extracted ("half_n, half_p extracted; rest schematic").
 """
 
 import csv
@@ -29,7 +34,8 @@ def load_rows(config_path):
     config = tomllib.loads(config_path.read_text())
     limits = tomllib.loads((config_path.parent.parent / config["include"]).read_text())
     decks = {bench["name"]: bench.get("deck", bench.get("command", "")) for bench in config.get("bench", [])}
-    return limits["spec"] + config.get("spec", []), decks
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    return limits["spec"] + config.get("spec", []), decks, drawn
 
 
 def pending_rows(path, config_name):
@@ -79,7 +85,7 @@ def worst(spec, values):
 def table_rows(config_path, values_path):
     if not values_path.exists():
         sys.exit(f"results_table: {values_path} is missing; run the whole sign-off first")
-    specs, decks = load_rows(config_path)
+    specs, decks, drawn = load_rows(config_path)
     pending = pending_rows(PENDING, config_path.stem)
 
     values = {}
@@ -106,6 +112,8 @@ def table_rows(config_path, values_path):
             missing.append(name)
             continue
         number, where, netlist = worst(spec, row_values)
+        if drawn and netlist == "schematic":
+            netlist = ", ".join(drawn) + " extracted; rest schematic"
         kind = "stretch, " if spec.get("stretch") else ""
         if within(spec, row_values):
             state = "met"
