@@ -25,13 +25,13 @@ XM12j OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps
 * sense follower MB2 and its replica level shifter LS_P
 * Same device and current, each in its own n-well with the body on the source.
 * W/L = 120 keeps the follower near weak inversion, so it needs little VSG near
-* the rails. L = 1.5 is a compromise: the gate capacitance on XP puts a pole near
-* loop B's crossover, its frequency falling as 1/L^2 (240/2 left 42 deg, loop bench,
-* ff_hot), and DIBL offsets XP from OUT as MB2's VDS grows (120/1 gave -39.3 dB,
-* thd bench, ff_hot, 1.62 V; both schematic). 270 um2 each, above the mismatch
-* budget of design review R7.
-XMB2 DP G_P XP XP sky130_fd_pr__pfet_01v8_lvt w=180 l=1.5 ad=29 as=29 pd=72 ps=72
-XLSP G_P G_P OUT OUT sky130_fd_pr__pfet_01v8_lvt w=180 l=1.5 ad=29 as=29 pd=72 ps=72
+* the rails. L = 2: MB2's VSD grows with OUT while the replica's does not, and its
+* DIBL then compresses the P half at +8 mA and sets h2 (thd bench, ff_hot, 1.62 V,
+* schematic: 180/1.5 -41.33 dB, 240/2 -42.73, 300/2.5 -43.32). The gate capacitance
+* on XP puts a pole near loop B's crossover, falling as 1/L^2; the Miller cap XCM
+* holds it (240/2 leaves 57.9 deg, loop bench, ff_hot, schematic). 480 um2 each.
+XMB2 DP G_P XP XP sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=38 as=38 pd=96 ps=96
+XLSP G_P G_P OUT OUT sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=38 as=38 pd=96 ps=96
 
 * shifter sink, one long nfet and its own diode, the copy of the N half's feed
 XMLS G_P VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=5.1 as=5.1 pd=13 ps=13

@@ -43,8 +43,8 @@ set sizes(half_n) {
 set sizes(half_p) {
     in       M11    pfet_01v8_lvt      60    1     6
     out      M12    pfet_01v8_lvt      60    1     6
-    follow   MB2    pfet_01v8_lvt     180    1.5  18
-    shift    LSP    pfet_01v8_lvt     180    1.5  18
+    follow   MB2    pfet_01v8_lvt     240    2    20
+    shift    LSP    pfet_01v8_lvt     240    2    20
     feed     MLS    nfet_01v8          32    4     4
     diode    MLD    nfet_01v8          32    4     4
     copy1    MDP1   nfet_01v8          32    4     4
@@ -510,6 +510,7 @@ proc half {cell} {
         set x [expr {$x + $wd + 1.4}]
     }
     set xb2 [expr {max($x - 0.8, $G(ax2) + 1.5)}]
+    set G(xb2) $xb2
 
     # band B rail taps on both sides of the isolated pair, down to the mirror rail
     tap $kl $xb1 [expr {$T(rlo) - 0.205}] [expr {$ix1 - 1.8}] [expr {$T(rlo) + 0.205}]
@@ -697,7 +698,7 @@ proc caps {} {
     lassign $S(ca) name type wall l nf
     set xa [expr {$D(cc,x2) + 1.5}]
     place ca [expr {$xa + ($wall + 1.86) / 2.0}] [expr {$y0 + ($l + 0.4) / 2.0}]
-    set width [expr {max($D(ca,x2), $D(rzero,x2) + 1.0) + 1.5}]
+    set width [expr {max(max($D(ca,x2), $D(rzero,x2) + 1.0), $G(xb2) + 0.4) + 1.5}]
     set ytop $G(yrail)
     rect m3 0 0 $width 3.0
     rect m3 0 $ytop $width [expr {$ytop + 3.0}]
