@@ -18,15 +18,27 @@ Vtest_o test_o_s 0 0
 Vrst_n rst_n_s 0 dc 0 pwl(0 0 12u 0 12.001u {vdd})
 Vclk clk_s 0 0
 
+* M14 and M12 read through copies of their ten output units, each driven with the
+* mirror gate and OUT of the IP through voltage-controlled sources, so the copies load
+* nothing. The drawn cells' device names are the extractor's, so the bench cannot name
+* the devices themselves.
+Bgn14 gn14 0 v=v(xdut.xcore.fn)
+Bout14 out14 0 v=v(out)
+Vprobe14 out14 d14 0
+XP14 d14 gn14 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=10 ad=3.2 as=3.2 pd=8 ps=8
+Bgp12 gp12 0 v=v(xdut.xcore.fp)
+Bout12 out12 0 v=v(out)
+Vprobe12 d12 out12 0
+XP12 d12 gp12 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 m=10 ad=9.6 as=9.6 pd=24 ps=24
+
 .control
 set num_threads=1
-save all @m.xdut.xcore.xhalf_n.xm14a.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xhalf_n.xm14b.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xhalf_n.xm14c.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xhalf_n.xm14d.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xhalf_n.xm14e.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xhalf_n.xm14f.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xhalf_n.xm14g.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xhalf_n.xm14h.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xhalf_n.xm14i.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xhalf_n.xm14j.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xcore.xhalf_p.xm12a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xhalf_p.xm12b.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xhalf_p.xm12c.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xhalf_p.xm12d.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xhalf_p.xm12e.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xhalf_p.xm12f.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xhalf_p.xm12g.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xhalf_p.xm12h.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xhalf_p.xm12i.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xhalf_p.xm12j.msky130_fd_pr__pfet_01v8_lvt[id]
+save all
 
 * reference: both output devices from a separate operating point at full supply
 op
-let i14_ref = @m.xdut.xcore.xhalf_n.xm14a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14b.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14c.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14d.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14e.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14f.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14g.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14h.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14i.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14j.msky130_fd_pr__nfet_01v8[id]
-let i12_ref = abs(@m.xdut.xcore.xhalf_p.xm12a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12b.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12d.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12e.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12f.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12g.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12h.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12i.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12j.msky130_fd_pr__pfet_01v8_lvt[id])
+let i14_ref = i(vprobe14)
+let i12_ref = i(vprobe12)
 let i14_ref_ua = i14_ref*1e6
 let i12_ref_ua = i12_ref*1e6
 print i14_ref_ua i12_ref_ua
@@ -35,8 +47,8 @@ set i12_ref = "$&i12_ref"
 
 * ramp, then the last time each current leaves its 1% band
 tran 10n 50u 0 20n
-let i14 = @m.xdut.xcore.xhalf_n.xm14a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14b.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14c.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14d.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14e.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14f.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14g.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14h.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14i.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xhalf_n.xm14j.msky130_fd_pr__nfet_01v8[id]
-let i12 = abs(@m.xdut.xcore.xhalf_p.xm12a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12b.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12d.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12e.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12f.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12g.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12h.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12i.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xhalf_p.xm12j.msky130_fd_pr__pfet_01v8_lvt[id])
+let i14 = i(vprobe14)
+let i12 = i(vprobe12)
 let error14 = abs(i14 - $i14_ref)/$i14_ref
 let error12 = abs(i12 - $i12_ref)/$i12_ref
 meas tran settle14 when error14=0.01 cross=last

@@ -24,14 +24,18 @@ XM14j OUT GN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=3.2 as=3.2 pd=8 ps=8
 
 * sense follower MA2 and its replica level shifter LS_N
 * Same device, same current (one unit each), both in an isolated p-well with the body
-* on the source, so G_N - VGS puts XN on OUT. 15 um2 each for matching.
+* on the source, so G_N - VGS puts XN on OUT. 30 um2 each for matching.
 XMA2 DN G_N XN XN sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=9.6 as=9.6 pd=24 ps=24
 XLSN G_N G_N OUT OUT sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=9.6 as=9.6 pd=24 ps=24
 
 * shifter feed, one long pfet and its own diode
 * L = 4 um keeps the feed's conductance, which reaches OUT one for one, near 20 nS.
-XMLF G_N VBPL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=10 as=10 pd=26 ps=26
-XMLD VBPL VBPL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=10 as=10 pd=26 ps=26
+* W = 128: at the top of the rout window the feed has only 0.17 V of VSD at tt and
+* 0.19 V at ss_hot, and at W = 64 its conductance there set rout (460 kohm at tt and
+* 506 kohm at ss_hot at mid + 0.3 V; 1002 and 1730 kohm at W = 128; rout bench,
+* extracted). The copies into DN are the same device, so MA2 keeps LS_N's current.
+XMLF G_N VBPL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=4 ad=20 as=20 pd=52 ps=52
+XMLD VBPL VBPL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=4 ad=20 as=20 pd=52 ps=52
 XMLDC VBPL VBNC ld1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLDN ld1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -41,8 +45,8 @@ XMON on1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 
 * fold: two long copies into DN, MA1 to FN, one unit out of FN
 * DN's sources are copies of the shifter's feed, so MA2 runs at LS_N's current.
-XMDN1 DN VBPL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=10 as=10 pd=26 ps=26
-XMDN2 DN VBPL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=10 as=10 pd=26 ps=26
+XMDN1 DN VBPL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=4 ad=20 as=20 pd=52 ps=52
+XMDN2 DN VBPL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=4 ad=20 as=20 pd=52 ps=52
 XMA1 FN VGA DN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFNC FN VBNC fn1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFN fn1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -68,11 +68,12 @@ XCCP FP VDD sky130_fd_pr__cap_mim_m3_1 w=78 l=78
 
 * pole splitting, Miller cap across M11
 * Bottom plate (c1) on FP, so its parasitic lands on the dominant node. 18 x 18 um
-* (0.65 pF) lifts loop B from 50.1 to 64.4 deg at ff_hot and costs the ac bench
-* 1.79 to 1.77 MHz at ss_hot; 12 x 12 gave 57.2 deg and 20 x 20 gave 67.1 deg, but
-* every step up takes a few hundredths of a dB off thd_8ma at ff_hot, 1.62 V (loop,
-* ac and thd benches, schematic).
-XCM XP FP sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* (0.65 pF) lifted loop B from 50.1 to 64.4 deg at ff_hot with the 180/1.5 follower
+* (loop bench, schematic). With the 240/2 follower on the drawn core it left 52.97
+* deg at ff_hot; 22 x 22 um (0.97 pF) keeps 58.81 deg there, for 0.03 dB of thd_8ma
+* (-43.42 against -43.45 dB at ff_hot, 1.62 V) and an ac bench bandwidth of 1.74 MHz
+* at ss_hot, 1.62 V (loop, thd and ac benches, extracted).
+XCM XP FP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * far-side assist FA_P, pfet pair comparing XP with OUT
 * The XP side is twice as wide, so AN stays low (AX_P off) until XP rises about

@@ -21,13 +21,16 @@ XM2 TN VG2 XIN XIN sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=10 as=10 pd=26 ps=26
 XM4 TP VG4 XIN XIN sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=38 as=38 pd=96 ps=96
 
 * pmos turnaround, I2 into XN
-* Low-voltage cascode on both sides, 60 um2 per device for matching. The cascode gate
-* VPT is TN shifted down by 0.3 V, so the mirror devices keep 0.3 V of VSD at any
-* current, from 10 uA at quiescent to 0.8 mA at the peak.
-XMPD AP TN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=19 as=19 pd=48 ps=48
-XMPDC TN VPT AP AP sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=19 as=19 pd=48 ps=48
-XMPL BP TN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=19 as=19 pd=48 ps=48
-XMPLC XN VPT BP BP sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=19 as=19 pd=48 ps=48
+* Low-voltage cascode on both sides. The cascode gate VPT is TN shifted down by 0.3 V,
+* so the mirror devices keep 0.3 V of VSD at any current, from 10 uA at quiescent to
+* 0.8 mA at the peak. L = 2: what is left of the drain-voltage difference between the
+* two sides moves the current less (DIBL), and the two turnarounds' gains, which set
+* h2 at ff_hot, agree better (thd bench, ff_hot, 1.62 V, schematic: -42.73 dB at
+* L = 1, -43.69 dB at L = 2, same W/L). 480 um2 per device.
+XMPD AP TN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=38.4 as=38.4 pd=96 ps=96
+XMPDC TN VPT AP AP sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=38.4 as=38.4 pd=96 ps=96
+XMPL BP TN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=38.4 as=38.4 pd=96 ps=96
+XMPLC XN VPT BP BP sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=38.4 as=38.4 pd=96 ps=96
 
 * pmos cascode gate shift: unit in, 60 k, unit out
 XMTP1 tp1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -37,10 +40,11 @@ XMTN1C VPT VBNC tn1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 XMTN1 tn1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * nmos turnaround, I4 out of XP
-XMND AN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=6.4 as=6.4 pd=16 ps=16
-XMNDC TP VNT AN AN sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=6.4 as=6.4 pd=16 ps=16
-XMNL BN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=6.4 as=6.4 pd=16 ps=16
-XMNLC XP VNT BN BN sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=6.4 as=6.4 pd=16 ps=16
+* Same L and reason as the pmos turnaround, 160 um2 per device.
+XMND AN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=12.8 as=12.8 pd=32 ps=32
+XMNDC TP VNT AN AN sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=12.8 as=12.8 pd=32 ps=32
+XMNL BN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=12.8 as=12.8 pd=32 ps=32
+XMNLC XP VNT BN BN sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=12.8 as=12.8 pd=32 ps=32
 
 * nmos cascode gate shift
 XMTP2 tp2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -8,10 +8,10 @@ set sizes(half_n) {
     out      M14    nfet_01v8          20    0.5   4
     follow   MA2    nfet_01v8_lvt      60    0.5  12
     shift    LSN    nfet_01v8_lvt      60    0.5  12
-    feed     MLF    pfet_01v8_lvt      64    4     4
-    diode    MLD    pfet_01v8_lvt      64    4     4
-    copy1    MDN1   pfet_01v8_lvt      64    4     4
-    copy2    MDN2   pfet_01v8_lvt      64    4     4
+    feed     MLF    pfet_01v8_lvt     128    4     8
+    diode    MLD    pfet_01v8_lvt     128    4     8
+    copy1    MDN1   pfet_01v8_lvt     128    4     8
+    copy2    MDN2   pfet_01v8_lvt     128    4     8
     dcasc    MLDC   nfet_01v8           2    1     1
     dsink    MLDN   nfet_01v8           2    1     1
     rcasc    MONC   nfet_01v8           2    1     1
@@ -74,7 +74,7 @@ set sizes(half_p) {
     rzero    RAZ    res_high_po_0p35    0.35 21    1
     cc       XCCP   cap_mim_m3_1       78    78    1
     ca       XCAP   cap_mim_m3_1       44    44    1
-    cm       XCM    cap_mim_m3_1       18    18    1
+    cm       XCM    cap_mim_m3_1       22    22    1
 }
 
 # port names by function; the two halves are complements of each other

@@ -52,10 +52,11 @@ Figures from `make layout` (scripts/strap_budget.py) at the commit that added th
 
 | figure | half_n | half_p |
 | --- | --- | --- |
-| area (um2) | 12534 | 13196 |
-| wiring capacitance (fF) | 1776 | 2074 |
+| size (um) | 132.2 x 94.8 | 145.2 x 99.8 |
+| area (um2) | 12534 | 14489 |
+| wiring capacitance (fF) | 1852 | 2301 |
 
-Figures from `signoff run signoff/core.toml --only drc,lvs,pex`. On the extracted netlists the core bench reads 2.63 MHz (N half) and 1.97 MHz (P half) at tt, against 2.70 and 2.01 MHz on the schematics without the wire estimates (`signoff sim signoff/core.toml core --corner tt`, with and without --schematic).
+Figures from `signoff run signoff/core.toml` with the P follower and its replica at 240/2 (the commit that changed them). On the extracted netlists the core bench reads 2.10 MHz at tt and 1.70 MHz at ss_hot, the least over the five corners (the lower of the two halves, row core_bandwidth, at least 1 MHz).
 
 ## Changing a device size
 
