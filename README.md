@@ -100,7 +100,10 @@ make layout       # drawn core: GDS of half_n and half_p and their strap budget 
 | ac | core, small-signal gain from the Norton input at quiescent | bw_mhz |
 | loop | blocks wired with Tian probes at both mirror gates and both assist outputs, -8 to +8 mA in 1 mA steps and four forced quiescent points | pm_a_deg, pm_b_deg, and the output current or forced OUT offset of each one's worst point |
 | idle | whole IP, transient, supply current averaged (IREF included) | iq_ua |
-| startup | whole IP, supply ramped over 10 us, M14 and M12 timed into a 1 % band of a separate operating point | settle_us, M14's and M12's quiescent currents |
+| startup | whole IP, supply ramped over 10 us, M14 and M12 (read through copies of their output units driven from the mirror gates and OUT) timed into a 1 % band of a separate operating point | settle_us, M14's and M12's quiescent currents |
 | testmode | whole IP with the logic clocked at 10 MHz, normal mode then TEST_O and TEST_I, ATEST read in both phases, pad source kept on | test_gain_error_pct, V(OUT) and XP - OUT in test mode, IN's least distance to a rail |
+| reset | whole IP with the logic, RST_N from test mode with the pad source still on, the tester's 50 Ω load taken off and put back | IN's least distance to a rail, the output current's return after reset |
+| testgain | the testmode bench's measurement with the enables held by the bench in each state, no logic or clock, so 40 mismatch seeds take seconds | test_gain_error_pct |
+| core (signoff/core.toml) | the drawn output branch alone, extracted, from each mirror input to the 50 Ω load at mid-supply, quiescent | bw_mhz, the lower of the two halves |
 
 Every bench feeds the input through a Norton source of 1 MΩ and 2 pF, returns the load to a VMID source at VDD/2, drives every digital pin through 1 kΩ with 1 ns edges, and runs ngspice on one thread. The post scripts of thd, rout, transfer and loop are the package ragexc_measure, which has its own tests in tests/. The function and testmode benches include the control logic as sky130_fd_sc_hd cells (`make logic` synthesises rtl/ragexc_ctrl.sv with Yosys and writes build/logic/ragexc_ctrl.spice) and integrate with gear and trtol=1, since ngspice's default step control resolved flip-flops wrongly at a clock edge (doc/notes). benches/blocks/ holds two unit benches run by hand while designing (the control logic alone, the test path alone); they are not part of the sign-off.

@@ -19,7 +19,7 @@ Only met1 and met2 run under the caps: tracks are met1 and every device terminal
 
 The sense tap is the mirror's OUT drain column next to the input unit. Its met2 strip goes straight up into the shifter's source bar and lands on the sense track, which takes it to the assist pair's OUT-side gate, so no load current flows in it. The input unit's drain columns are joined above the row and go up into the follower's source bar in the same way.
 
-The P mirror is drawn with 10 um fingers (six per 60/1 unit), so that it stays one row of 70 fingers (90 um) like the N mirror. The long copies are drawn with 16 um (half_n) and 8 um (half_p) fingers, so that all four fit in one row under Cc. Both differ from the 5 um fingers that the cells' junction estimates assume, and the extracted netlists carry the drawn junctions.
+The P mirror is drawn with 10 um fingers (six per 60/1 unit), so that it stays one row of 70 fingers (90 um) like the N mirror. The long copies are one row in each cell: in half_p four fingers of 8 um each, under Cc; in half_n eight fingers of 16 um each (128/4), since 32 um fingers put p-diffusion more than 15 um from an n-tap (the kit's latch-up rule LU.3). In half_n that row sets the cell's width, and the area beside Cc over it is unused. Both differ from the 5 um fingers that the cells' junction estimates assume, and the extracted netlists carry the drawn junctions.
 
 ## Ports
 
@@ -52,11 +52,11 @@ Figures from `make layout` (scripts/strap_budget.py) at the commit that added th
 
 | figure | half_n | half_p |
 | --- | --- | --- |
-| size (um) | 132.2 x 94.8 | 145.2 x 99.8 |
-| area (um2) | 12534 | 14489 |
-| wiring capacitance (fF) | 1852 | 2301 |
+| size (um) | 191.7 x 94.8 | 145.2 x 99.8 |
+| area (um2) | 18173 | 14489 |
+| wiring capacitance (fF) | 2216 | 2318 |
 
-Figures from `signoff run signoff/core.toml` with the P follower and its replica at 240/2 (the commit that changed them). On the extracted netlists the core bench reads 2.10 MHz at tt and 1.70 MHz at ss_hot, the least over the five corners (the lower of the two halves, row core_bandwidth, at least 1 MHz).
+Figures from `signoff run signoff/core.toml` at the commit that drew half_n's feed copies at 128/4 and XCM at 22 x 22 um. On the extracted netlists the core bench reads 2.07 MHz at tt and 1.68 MHz at ss_hot, the least over the five corners (the lower of the two halves, row core_bandwidth, at least 1 MHz).
 
 ## Changing a device size
 

@@ -38,3 +38,6 @@ The same two outside terms were there in the first cut, but its feed hid them at
 
 ## Status
 Attempt 2 met the N side's headroom (0.118 V or more on the feed over the whole window at ss_cold) but not the row: 454 kohm at the N side's end and 23.07 kohm least on the P half's side (rout bench, ss_cold, schematic). It also took rout below 500 kohm at two corners where the first cut meets it (422 kohm at tt and 108 kohm at ss_hot, both at the mid + 0.3 V end) and left thd_8ma 0.46 dB inside its limit at ff_hot and 1.62 V (see the note on THD at ff_hot). A change that fails two met corners to gain nothing on the row's figure is not an improvement, so half_n keeps the first cut's follower, shifter and feed. Meeting the N side needs the two outside terms above to shrink first: the P half's conductance near the top of the window and input_ab's pfet turnaround leg.
+
+## Later
+When input_ab's turnarounds went to L = 2 (see the note on thd_8ma over mismatch), the pmos leg's term in the table above shrank and the feed's showed: 460 kohm at tt and 506 kohm at ss_hot at the mid + 0.3 V end (rout bench, extracted). The feed, its diode and the two copies into DN are now 128/4 (from 64/4), which reads 1002 kohm at tt and 1730 kohm at ss_hot at that end (rout bench, extracted). The row at ss_cold is unchanged: 22.43 kohm least on the P half's side and 30.35 kohm at the mid + 0.3 V end (rout bench, ss_cold, extracted).

@@ -17,3 +17,6 @@ The pfet turnaround in input_ab passes about 2 % more of the input into XN than 
 
 ## Fix
 None in half_n, which keeps its first-cut follower. Trimming M13:M14 against input_ab's turnarounds would not hold over the corners, since the two halves' gains agree within 0.03 at ss_cold (transfer bench, ss_cold, schematic). The difference has to be removed in input_ab.
+
+## Later
+Both turnarounds went to L = 2 at the same W/L (pfet_01v8_lvt 240/2, nfet_01v8_lvt 80/2), which brings their gains closer: thd_8ma at ff_hot, 1.62 V read -43.69 dB against -42.73 dB with L = 1 (thd bench, schematic, with the 240/2 P follower). The pmos turnaround carries the gain; the nmos one alone at L = 2 read -42.52 dB. See the note on thd_8ma over mismatch, which also gives the cost in rout and its fix in half_n's feed.
