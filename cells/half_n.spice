@@ -67,8 +67,9 @@ XCCN FN VSS sky130_fd_pr__cap_mim_m3_1 w=78 l=78
 * pole splitting, Miller cap across M13, as XCM in the P half
 * Bottom plate (c1) on FN, so its parasitic lands on the dominant node. On the drawn
 * core, without it loop A kept 49.4 deg at -5 mA, ff_cold; with 18 x 18 um (0.65 pF)
-* it keeps 74.5 deg there, the ac bench still reads 1.71 MHz at ss_hot and thd_8ma
-* -41.23 dB at ff_hot, 1.62 V (loop, ac and thd benches, extracted).
+* it kept 74.5 deg there (loop bench, extracted). With the 128/4 feed copies loop A
+* keeps 66.18 deg at ff_cold, its least, and the ac bench reads 1.74 MHz at ss_hot,
+* 1.62 V (loop and ac benches, extracted).
 XCMN XN FN sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * far-side assist FA_N, nfet pair comparing XN with OUT

@@ -6,7 +6,8 @@ R10 through it by hand, and a second reading of the plan against the specificati
 added cases C1 to C6. Every case below held for the plan as written. The table gives
 the failing case, how bad it is, what was changed, and the run that now covers it.
 The failing-case figures of R1 to R10 are the review's own hand figures; every other
-figure here names its bench and corner and comes from the schematic.
+figure here names its bench, corner and netlist. "Extracted" means half_n and half_p
+extracted from the drawn core, with the other blocks as schematics.
 
 First review
 ------------
@@ -45,8 +46,8 @@ First review
      - Hides behind the phase-margin rows
      - The loop bench steps the output from -8 to +8 mA in 1 mA steps and reports the
        worst point of each loop and its output current. Cc_N and Cc_P were sized at
-       those points. In the CI run of the README (loop bench, schematic) loop A's
-       worst is 58.0 deg at -4 mA (ff_cold) and loop B's 51.9 deg at +3 mA (ff_hot).
+       those points. In the whole run of the README (loop bench, extracted) loop A's
+       worst is 66.18 deg at -2 mA (ff_cold) and loop B's 58.81 deg (ff_hot).
      - loop, ac
    * - R4
      - One shared cascode bias clips the pfet turnaround near 1 to 1.5 mA at ss_cold
@@ -70,15 +71,23 @@ First review
      - The mismatch budget used too small a constant for pfet_01v8_lvt.
      - Blocks gain yield
      - At least 60 um2 for every pfet_01v8_lvt device that sets the gain (turnaround
-       pair, MB2 and LS_P at 270 um2, test legs) and 15 um2 for every nfet_01v8_lvt
+       pair, MB2 and LS_P at 480 um2, test legs) and 15 um2 for every nfet_01v8_lvt
        one.
-     - transfer, 40 fixed seeds at ss_cold and ss_hot
+     - transfer, 40 fixed seeds at ss_cold and ss_hot; own rows thd_8ma_mismatch,
+       rout_mismatch and test_gain_mismatch (40 fixed seeds each)
    * - R8
      - Capacitance-only extraction cannot see strap resistance in the 8 mA path.
      - Margin on THD, gain, test gain
-     - Not built yet: the drawn core, its Kelvin taps and the strap budget come with
-       the layout.
-     - listed in signoff/pending
+     - The layout script records every strap and via array of the OUT and rail paths
+       as it draws them, and scripts/strap_budget.py adds them up from the kit's sheet
+       and contact resistances; `make layout` fails above 0.3 ohm. Worst path: half_n's
+       OUT, 0.113 ohm typical and 0.253 ohm at the high-resistance corner. The
+       shifters' Kelvin taps land on the OUT drain column next to the mirror input and
+       carry no load current. Extraction with wire resistance was tried once: thd_8ma at
+       ff_hot, 1.62 V read -40.82 dB against -41.23 dB with capacitance only (first
+       drawn core), at 432 s per run against 26 s, so sign-off extracts capacitance
+       only and the budget stands for the straps.
+     - make layout (strap budget, in CI); doc/layout.md
    * - R9
      - At ss_cold loop B's follower needs its gate near 0 V at OUT = mid - 0.3 V, and
        loop A has about 20 mV to spare at mid + 0.3 V.
@@ -139,7 +148,10 @@ Second review
      - Start-up not shown
      - The bench takes M12's and M14's currents from a separate operating point at full
        supply, requires each to be between 30 and 300 uA, and times both into a 1 %
-       band. A current that never gets there fails the row.
+       band. A current that never gets there fails the row. Since the core is drawn,
+       the bench reads both currents through copies of the ten output units driven
+       from the mirror gate and OUT, because the extracted cells' device names are the
+       extractor's.
      - startup; own rows c4_startup_m14_alive and c4_startup_m12_alive
    * - C5
      - A polynomial model fitted over +-8 mA smooths the crossover bend, so the THD
@@ -202,14 +214,36 @@ below are from the CI run on commit b2b0eb1 (schematic).
        37 mV of VDS over the lower half of the window and the N shifter's feed falls to
        31 mV at the top. The P assist's handover then takes rout to 23 kohm.
      - Blocks rout at ss_cold
-     - @F1_FIX@
+     - Three recorded attempts, none kept (the notes on rout at ss_cold for the P half
+       and for the N half): a short low-density P replica (P side 831 kohm, but XP
+       208 mV below OUT at ff_hot and thd_8ma -27.3 dB there); the N shifter at low
+       density with a cascoded feed diode (N end 454 kohm, but rout 422 kohm at tt and
+       108 kohm at ss_hot); and LS_P at a third of MB2's current with the other two
+       thirds of its sink straight from OUT (P side's least 44.96 kohm). All are rout
+       bench figures at ss_cold on the schematic unless named. Analysis: a diode
+       replica that needs more than about 0.41 V at ss_cold keeps the P side short
+       whatever its current, and one that needs less leaves saturation at ff_hot. The
+       row stays unmet at 22.43 kohm least at mid - 0.16 V, 263 kohm and 30.4 kohm at
+       the two ends (rout bench, ss_cold, extracted), and is listed in signoff/pending
+       with the attempts. The cure is a change of architecture, not built: a replica
+       whose drain sits where the follower's does, with a stage that drives G_P from
+       rail to rail; it needs a fresh review of the changed plan first.
      - rout (its least point, both ends, and the headroom of both shifters' current
        sources at the least point); own row rout_mismatch (40 fixed seeds at ss_cold)
    * - F2
      - thd_8ma (1.4 dB), pm_loop_b (1.9 deg) and rout at ss_hot (73 kohm) had thin
        margins before the wiring and the mismatch of the drawn core were added.
      - Margin on thd_8ma, pm_loop_b and bandwidth
-     - @F2_FIX@
+     - The core is drawn and extracted, the wire estimates came out, and every row of
+       the models configuration is judged with half_n and half_p extracted. What the
+       drawn core took, and its fixes: loop A fell to 49.4 deg at ff_cold (Miller cap
+       XCMN across M13, the note on loop A on the drawn core); thd_8ma over 40 seeds
+       had 10 runs above -40 dB (P follower and replica 240/2, input_ab's turnarounds
+       at L = 2, half_n's feed and copies 128/4 against the rout they cost at tt, XCM
+       22 x 22 um; the note on thd_8ma over mismatch). Figures in the whole run of the
+       README (extracted): thd_8ma -43.42 dB at ff_hot, 1.62 V, -41.65 dB worst of 40
+       seeds; pm_loop_b 58.81 deg (ff_hot); rout 672 kohm at ss_hot; bandwidth
+       1.74 MHz (ss_hot).
      - the models configuration on the extracted core; own row thd_8ma_mismatch
        (40 fixed seeds at ff_hot and 1.62 V)
    * - F3
@@ -231,5 +265,7 @@ below are from the CI run on commit b2b0eb1 (schematic).
      - CI time rests on one transient: the testmode bench takes 542 s at its slowest
        corner.
      - CI time
-     - @F5_FIX@
+     - Not shortened. The whole CI run, with the core's configuration, the
+       mismatch rows and the extracted core, took the time printed in the README; the
+       testmode bench is its longest single run (975 s at one corner, extracted).
      - CI's printed time, in the README

@@ -30,4 +30,4 @@ Attempt 3 cost rout at tt. The pmos turnaround's output conductance at XN reache
 The 240/2 follower left loop B 52.97 deg at ff_hot on the drawn core; the Miller cap XCM went from 18 x 18 to 22 x 22 um, which keeps 58.81 deg there (loop bench, ff_hot, extracted).
 
 ## Fix
-MB2 and LS_P 240/2, both turnarounds of input_ab at L = 2 (pfet_01v8_lvt 240/2, nfet_01v8_lvt 80/2), half_n's feed and its copies 128/4, and XCM 22 x 22 um. With them the row reads -41.67 dB worst, all 40 seeds met, and the run without mismatch -43.45 dB (thd bench, ff_hot, 1.62 V, extracted; figures of the whole run are in the README).
+MB2 and LS_P 240/2, both turnarounds of input_ab at L = 2 (pfet_01v8_lvt 240/2, nfet_01v8_lvt 80/2), half_n's feed and its copies 128/4, and XCM 22 x 22 um. With them the row reads -41.65 dB worst, all 40 seeds met, and the run without mismatch -43.42 dB (thd bench, ff_hot, 1.62 V, extracted, whole run of `signoff run signoff/ragexc.toml`). Loop B keeps 58.81 deg at ff_hot and rout 672 kohm at ss_hot, its least outside ss_cold (loop and rout benches, same run).
