@@ -11,6 +11,7 @@ CROSSINGS_COMMAND = $(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --co
 # the target then exits with signoff's status.
 crossings: logic
 	@mkdir -p build && rm -rf build/crossings
+	commit="$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')"; \
 	status=0; $(CROSSINGS_COMMAND) > build/crossings.log 2>&1 || status=$$?; \
 	  $(PYTHON) scripts/crossings_record.py build/crossings/spec doc/crossings.md \
-	    --command "$(CROSSINGS_COMMAND)" --status $$status --log build/crossings.log && exit $$status
+	    --command "$(CROSSINGS_COMMAND)" --commit "$$commit" --status $$status --log build/crossings.log && exit $$status

@@ -2,20 +2,55 @@
 
 # Crossings
 
-Run: `signoff sim crossings/crossings.toml testgain ac --corner sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_low,ss_cold_high,ss_rc_low,ff_rc_high --samples 0 -j 4 --out build/crossings` on commit 8941170 with uncommitted changes, schematic netlists, nominal devices (no mismatch samples). It exited with status 0 (0: every row met).
+Run: `signoff sim crossings/crossings.toml transfer rout ac loop thd testgain startup reset --corner sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_low,ss_cold_high,ss_rc_low,ff_rc_high --samples 0 -j 6 --out build/crossings` on commit 43711c8, nominal devices (no mismatch samples). Netlists, as signoff printed them: Schematic of bias, input_ab, test_path, sky130_fd_sc_hd__clkinv_1, sky130_fd_sc_hd__and3_1 and 20 more; every other cell is extracted from its layout. It exited with status 1.
 
 ## Rows not met, as signoff printed them
 
-- none
+- row thd_8ma, missed on the schematic: -38.84 dB (at most -40) at fs_hot vdd=1.62; 8 values from -49.581 to -38.84, 1 outside
+- row rout, missed on the schematic: 16.1136 kohm (at least 500) at fs_hot; 8 values from 16.114 to 1126.6, 7 outside
+- row thd_4ma, missed on the schematic: -40.129 dB (at most -50) at fs_hot vdd=1.62; 8 values from -56.033 to -40.129, 4 outside
+- row rout_stretch, missed on the schematic: 16.1136 kohm (at least 2000) at fs_hot; 8 values from 16.114 to 1126.6, 8 outside
 
 ## Verdicts as signoff printed them
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB bandwidth of the current gain at quiescent, extracted core | at least 1 | 1.9966 | MHz | sf_hot | 1.9966 | 2.6053 | met on the schematic |
+| THD at 8 mA peak, 10 kHz, 1.62 V, extracted core | at most -40 | -38.84 | dB | fs_hot vdd=1.62 | -49.581 | -38.84 | missed on the schematic |
+| output impedance at quiescent, least over mid-supply -0.3 V to +0.3 V | at least 500 | 16.114 | kohm | fs_hot | 16.114 | 1126.6 | missed on the schematic |
+| current gain fitted over 1 to 8 mA of either sign, untrimmed | at least 9.5, at most 10.5 | 10.065 | A/A | ff_rc_high | 9.9412 | 10.065 | met on the schematic |
+| -3 dB bandwidth of the current gain at quiescent, extracted core | at least 1 | 1.9288 | MHz | sf_hot | 1.9288 | 2.4608 | met on the schematic |
+| phase margin of the N-half loop, worst over -8 to +8 mA output in 1 mA steps | at least 50 | 67.39 | deg | fs_cold | 67.39 | 72.47 | met on the schematic |
+| phase margin of the P-half loop, worst over -8 to +8 mA output in 1 mA steps | at least 50 | 58.95 | deg | ff_hot_low | 58.95 | 67.42 | met on the schematic |
+| time from VDD reaching its corner value until the output current is within 1% of its quiescent value | at most 100 | 0.84945 | us | sf_cold | 0.02815 | 0.84945 | met on the schematic |
+| THD at 4 mA peak, 10 kHz, 1.62 V | at most -50 | -40.129 | dB | fs_hot vdd=1.62 | -56.033 | -40.129 | missed on the schematic (stretch) |
+| output impedance at quiescent, least over mid-supply -0.3 V to +0.3 V | at least 2000 | 16.114 | kohm | fs_hot | 16.114 | 1126.6 | missed on the schematic (stretch) |
+| review case C3: least VSD of the pfet turnaround's output device over the input range, quiescent included | at least 200 | 258.04 | mV | ss_rc_low | 258.04 | 402.04 | met on the schematic |
+| review case C3: least VDS of the nfet turnaround's output device over the input range, quiescent included | at least 200 | 258.76 | mV | ss_rc_low | 258.76 | 418.46 | met on the schematic |
+| review case C4: M14's quiescent current from the operating point at full supply, so that a dead stage cannot pass the start-up row | at least 30, at most 300 | 85.202 | uA | sf_cold | 85.202 | 151.75 | met on the schematic |
+| review case C4: M12's quiescent current from the operating point at full supply | at least 30, at most 300 | 84.411 | uA | sf_cold | 84.411 | 167.86 | met on the schematic |
+| review case C6: XIN against VMID with no input | at least -20, at most 20 | 6.9866 | mV | fs_hot | 0.69032 | 6.9866 | met on the schematic |
+| test-mode gain against normal-mode gain from operating points with the switches held | at least -3, at most 3 | -2.4183 | % | fs_hot | -2.4183 | 0.053745 | met on the schematic |
+| least distance of IN from either rail while RST_N returns the stage from test mode to normal mode, pad source driving +0.4 mA | at least 0.3 | 0.36891 | V | fs_hot | 0.36891 | 0.69719 | met on the schematic |
+| output current 1.5 us after a reset from test mode against its value before the test sequence, same +0.4 mA input into 50 ohm | at least -1, at most 1 | -0.014601 | % | sf_hot | -0.014601 | -2.5142e-05 | met on the schematic |
 
 ## Figures at each crossing
 
 | Row | ff_hot_low | ff_rc_high | fs_cold | fs_hot | sf_cold | sf_hot | ss_cold_high | ss_rc_low |
 |---|---|---|---|---|---|---|---|---|
-| bandwidth | 2.605 | 2.261 | 2.407 | 2.552 | 2.105 | 1.997 | 2.234 | 2.433 |
+| thd_8ma | -43.42 | -41.56 | -49.58 | -38.84 | -47.6 | -48.02 | -45.35 | -47.39 |
+| rout | 207.1 | 1127 | 28.35 | 16.11 | 22.23 | 196.6 | 31.73 | 22.59 |
+| gain | 9.956 | 10.07 | 9.962 | 10 | 9.96 | 9.941 | 9.983 | 9.958 |
+| bandwidth | 2.461 | 2.146 | 2.31 | 2.422 | 2.001 | 1.929 | 2.148 | 2.321 |
+| pm_loop_a | 71.92 | 71.57 | 67.39 | 72.47 | 69.34 | 70.98 | 69.95 | 67.84 |
+| pm_loop_b | 58.95 | 64.46 | 64.69 | 61.56 | 64.96 | 61.86 | 67.42 | 61.84 |
+| startup | 0.05904 | 0.07345 | 0.07963 | 0.0682 | 0.8495 | 0.08954 | 0.06725 | 0.02815 |
+| thd_4ma | -46.09 | -43.48 | -56.03 | -40.13 | -51.31 | -54.49 | -49.66 | -51.53 |
+| rout_stretch | 207.1 | 1127 | 28.35 | 16.11 | 22.23 | 196.6 | 31.73 | 22.59 |
+| c3_turnaround_p_vds | 299 | 402 | 310.8 | 334.8 | 311 | 335.2 | 345.1 | 258 |
+| c3_turnaround_n_vds | 305.5 | 418.5 | 314 | 325.2 | 312.1 | 342.4 | 347.4 | 258.8 |
+| c4_startup_m14_alive | 137.8 | 140.8 | 115.4 | 151.8 | 85.2 | 113.1 | 112.8 | 99.85 |
+| c4_startup_m12_alive | 148.4 | 151.7 | 98.46 | 167.9 | 84.41 | 118.9 | 101 | 90.35 |
+| c6_xin_rest | 4.442 | 3.676 | 0.6903 | 6.987 | 2.727 | 2.348 | 1.648 | 2.549 |
+| test_gain_dc | -1.561 | -0.5149 | -0.1544 | -2.418 | -0.05906 | -0.658 | 0.05374 | -0.1832 |
+| reset_in_rail_margin | 0.3704 | 0.5592 | 0.4884 | 0.3689 | 0.4468 | 0.3912 | 0.6972 | 0.4435 |
+| reset_iout_return | -0.0001256 | -0.0001254 | -0.01213 | -2.514e-05 | -7.514e-05 | -0.0146 | -5.008e-05 | -5.011e-05 |
