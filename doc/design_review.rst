@@ -266,6 +266,9 @@ below are from the CI run on commit b2b0eb1 (schematic).
        corner.
      - CI time
      - Not shortened. The whole CI run, with the core's configuration, the
-       mismatch rows and the extracted core, took the time printed in the README; the
-       testmode bench is its longest single run (975 s at one corner, extracted).
+       mismatch rows and the extracted core, took 1505 s on 8 cores, of which the
+       models configuration's simulations took 1406 s, inside the 30 minutes. The
+       testmode bench is its longest single run (975 s at one corner, extracted, in a
+       whole run outside CI), and the first thing to shorten by clock count if CI
+       grows.
      - CI's printed time, in the README

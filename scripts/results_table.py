@@ -17,7 +17,9 @@ leaves rows out is never written.
 The netlist column of values.csv reads "schematic" for every run of a
 configuration of kind models, even where [[cell]] entries give cells a layout
 and those cells are simulated as extracted. The table names such runs by the
-cells that were extracted ("half_n, half_p extracted; rest schematic").
+cells that were extracted ("half_n, half_p extracted; rest schematic"). For a
+configuration of kind analog it reads "layout", which the table gives as the
+drawn cells extracted.
 """
 
 import csv
@@ -35,6 +37,9 @@ def load_rows(config_path):
     limits = tomllib.loads((config_path.parent.parent / config["include"]).read_text())
     decks = {bench["name"]: bench.get("deck", bench.get("command", "")) for bench in config.get("bench", [])}
     drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    library = config.get("library", {})
+    if library.get("layout"):
+        drawn += library.get("cells", [])
     return limits["spec"] + config.get("spec", []), decks, drawn
 
 
@@ -114,6 +119,8 @@ def table_rows(config_path, values_path):
         number, where, netlist = worst(spec, row_values)
         if drawn and netlist == "schematic":
             netlist = ", ".join(drawn) + " extracted; rest schematic"
+        elif drawn and netlist == "layout":
+            netlist = ", ".join(drawn) + " extracted"
         kind = "stretch, " if spec.get("stretch") else ""
         if within(spec, row_values):
             state = "met"
