@@ -2,8 +2,8 @@
 * Units: nfet_01v8 W=2 L=1 and pfet_01v8_lvt W=4 L=1, each at 5 uA.
 * Junctions: single finger ad=as=0.29*W, pd=ps=2*(W+0.29); wide devices drawn as 8 um fingers.
 
-* Ports differ from the plan's block table: VBNC is not a port of its own, because the
-* self-biased cascode diode makes the IREF pin the VBNC net.
+* VBNC is not a port of its own: the self-biased cascode diode makes the IREF pin the
+* VBNC net.
 
 .subckt bias IREF EN_TEST VBN VBP VBPC ITEST ITEST_REF VDD VSS
 

@@ -3,8 +3,8 @@
 * Junctions: single finger ad=as=0.29*W, pd=ps=2*(W+0.29); wide devices drawn as 5 um fingers.
 * FN and GN are one net in the top, as are AN and AG. The loop bench breaks them there.
 
-* Ports differ from the plan's block table: G_N stays inside the half (the shifter is
-* local), and the mirror gate and the assist output come out twice each for the loop bench.
+* G_N stays inside the half (the shifter is local), and the mirror gate and the assist
+* output come out twice each for the loop bench.
 
 .subckt half_n OUT XN FN GN AN AG VBN VBNC VBP VBPC VDD VSS
 

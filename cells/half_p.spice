@@ -3,8 +3,8 @@
 * Junctions: single finger ad=as=0.29*W, pd=ps=2*(W+0.29); wide devices drawn as 5 um fingers.
 * FP and GP are one net in the top, as are AN and AG. The loop bench breaks them there.
 
-* Ports differ from the plan's block table as in half_n: G_P stays inside, FP/GP and
-* AN/AG come out twice each for the loop bench.
+* G_P stays inside the half, and FP/GP and AN/AG come out twice each for the loop
+* bench.
 
 .subckt half_p OUT XP FP GP AN AG VBN VBNC VBP VBPC VDD VSS
 

@@ -1,7 +1,8 @@
 * test_path: production test switches and sense resistors of ragexc
 
-* Ports differ from the plan's block table: ITEST is not a port, because the test leg
-* feeds XIN directly in the top; PARK_IN is added for the park switch (review case C1).
+* The test leg's current ITEST feeds XIN directly in the top, so it is not a port here.
+* PARK_IN drives the park switch, which holds IN near VMID while the input switch is
+* open, so the pad source cannot pull IN past a rail.
 
 .subckt test_path IN XIN OUT VMID ATEST ITEST_REF EN_IN PARK_IN EN_SENSE SEL_S SEL_R VDD VSS
 
