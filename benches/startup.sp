@@ -21,15 +21,33 @@ Vclk clk_s 0 0
 * M14 and M12 read through copies of their ten output units, each driven with the
 * mirror gate and OUT of the IP through voltage-controlled sources, so the copies load
 * nothing. The drawn cells' device names are the extractor's, so the bench cannot name
-* the devices themselves.
+* the devices themselves. Ten instances each, as the cells repeat their units.
 Bgn14 gn14 0 v=v(xdut.xcore.fn)
 Bout14 out14 0 v=v(out)
 Vprobe14 out14 d14 0
-XP14 d14 gn14 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=10 ad=3.2 as=3.2 pd=8 ps=8
+XP14a d14 gn14 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=3.2 as=3.2 pd=8 ps=8
+XP14b d14 gn14 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=3.2 as=3.2 pd=8 ps=8
+XP14c d14 gn14 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=3.2 as=3.2 pd=8 ps=8
+XP14d d14 gn14 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=3.2 as=3.2 pd=8 ps=8
+XP14e d14 gn14 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=3.2 as=3.2 pd=8 ps=8
+XP14f d14 gn14 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=3.2 as=3.2 pd=8 ps=8
+XP14g d14 gn14 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=3.2 as=3.2 pd=8 ps=8
+XP14h d14 gn14 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=3.2 as=3.2 pd=8 ps=8
+XP14i d14 gn14 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=3.2 as=3.2 pd=8 ps=8
+XP14j d14 gn14 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=3.2 as=3.2 pd=8 ps=8
 Bgp12 gp12 0 v=v(xdut.xcore.fp)
 Bout12 out12 0 v=v(out)
 Vprobe12 d12 out12 0
-XP12 d12 gp12 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 m=10 ad=9.6 as=9.6 pd=24 ps=24
+XP12a d12 gp12 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps=24
+XP12b d12 gp12 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps=24
+XP12c d12 gp12 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps=24
+XP12d d12 gp12 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps=24
+XP12e d12 gp12 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps=24
+XP12f d12 gp12 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps=24
+XP12g d12 gp12 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps=24
+XP12h d12 gp12 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps=24
+XP12i d12 gp12 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps=24
+XP12j d12 gp12 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps=24
 
 .control
 set num_threads=1

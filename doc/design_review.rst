@@ -81,7 +81,8 @@ First review
      - The layout script records every strap and via array of the OUT and rail paths
        as it draws them, and scripts/strap_budget.py adds them up from the kit's sheet
        and contact resistances; `make layout` fails above 0.3 ohm. Worst path: half_n's
-       OUT, 0.113 ohm typical and 0.253 ohm at the high-resistance corner. The
+       OUT, 0.113 ohm typical and 0.253 ohm at the high-resistance corner (strap
+       budget of `make layout`). The
        shifters' Kelvin taps land on the OUT drain column next to the mirror input and
        carry no load current. Extraction with wire resistance was tried once: thd_8ma at
        ff_hot, 1.62 V read -40.82 dB against -41.23 dB with capacitance only (first

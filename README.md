@@ -88,6 +88,8 @@ Every figure below is from the whole runs of `signoff run signoff/core.toml` (th
 
 The output branch, half_n and half_p, is drawn by one Magic Tcl script (layout/ragexc_core.tcl) from the kit's device generators: each 1:10 mirror as one row of fingers with the input unit in the middle and dummies at both ends, each follower beside its replica shifter, the Cc, assist and Miller caps as cap_mim_m3_1 over the devices, and the N half's followers in an isolated p-well. `make layout` builds the GDS (never committed) and checks the strap resistance of the 8 mA paths; doc/layout.md has the floorplan, the strap budget and the figures. `signoff run signoff/core.toml` (kind analog) checks DRC, LVS and extraction of both cells and runs the core bench on the extracted netlists; it ended in SIGNOFF PASS in the CI run below.
 
+Sizes from Magic's log of `make layout`, areas from `signoff run signoff/core.toml` and the bandwidth from its core bench, all in the CI run of the Results section.
+
 | cell | size (um) | area (um2) | core bench, least bandwidth |
 |---|---|---|---|
 | half_n | 191.7 x 94.8 | 18173 | 1.68 MHz at ss_hot, lower of the two halves (extracted) |

@@ -12,4 +12,4 @@ Doubling the current of MB2 and LS_P at 240/2 left loop B at 46 to 50 deg (loop 
 MB2 and LS_P are 180/1.5: loop B keeps at least 51.9 deg (loop bench, worst at ff_hot) and the thd bench at ff_hot, 1.62 V reads -41.4 dB, both on the schematic in the CI run of the README. Both are close to their limits on the schematic. The cure of the cause is a replica whose drain sits where MB2's does: LS_P folded into its own common-gate device biased like MB1, so that the two devices see the same VDS and the offset cancels whatever L is used. It is not built; it is the first thing to try if the extracted core takes away the THD or loop-B margin.
 
 ## Later, on the drawn core
-The drawn core gave loop B a Miller cap (XCM, see the note on it) and showed that thd_8ma over mismatch needed more margin at ff_hot. MB2 and LS_P went back to 240/2: thd_8ma at ff_hot, 1.62 V read -42.73 dB against -41.33 dB with 180/1.5 (thd bench, schematic), and loop B kept 57.85 deg at ff_hot on the schematic with the 18 x 18 um XCM. XCM is now 22 x 22 um for the drawn core's margin. The figures are in the note on thd_8ma over mismatch. The replica with its drain where MB2's is stays unbuilt.
+The drawn core gave loop B a Miller cap (XCM, see the note on it) and showed that thd_8ma over mismatch needed more margin at ff_hot. MB2 and LS_P went back to 240/2: thd_8ma at ff_hot, 1.62 V read -42.73 dB against -41.33 dB with 180/1.5 (thd bench, schematic), and loop B kept 57.85 deg at ff_hot with the 18 x 18 um XCM (loop bench, ff_hot, schematic). XCM is now 22 x 22 um for the drawn core's margin. The figures are in the note on thd_8ma over mismatch. The replica with its drain where MB2's is stays unbuilt.

@@ -25,7 +25,7 @@ Figures from the thd bench at ff_hot and 1.62 V: the run without mismatch, and t
 
 Attempt 2 was not kept. Two variants of attempt 3 on the schematic showed that the pmos turnaround carries the gain: the nmos turnaround alone at L = 2 read -42.52 dB and -39.94 dB worst (1 of 40 above), and the pmos turnaround at L = 1.5 with the nmos one at L = 2 read -43.15 dB and -40.55 dB worst.
 
-Attempt 3 cost rout at tt. The pmos turnaround's output conductance at XN reaches OUT ten times over, and at the top of the rout window it had been cancelling part of the N shifter feed's conductance, which rises there as the feed nears triode (see the note on rout at ss_cold, N half). With L = 2 that term shrank and the feed's showed: rout read 460 kohm at tt and 506 kohm at ss_hot, both at mid + 0.3 V (rout bench, extracted), against 794 and 553 kohm before. Doubling the feed's width (the feed, its diode and the two copies into DN from 64/4 to 128/4, so that MA2 keeps LS_N's current) lowers its conductance at the same 0.17 V of VSD, and took those ends to 1002 and 1730 kohm (rout bench, tt and ss_hot, extracted). With 32 um fingers the copies broke the kit's latch-up rule (p-diffusion more than 15 um from an n-tap), so they are drawn as eight 16 um fingers each, and half_n widened from 132.2 to 191.7 um.
+Attempt 3 cost rout at tt. The pmos turnaround's output conductance at XN reaches OUT ten times over, and at the top of the rout window it had been cancelling part of the N shifter feed's conductance, which rises there as the feed nears triode (see the note on rout at ss_cold, N half). With L = 2 that term shrank and the feed's showed: rout read 460 kohm at tt and 506 kohm at ss_hot, both at mid + 0.3 V (rout bench, extracted), against 794 and 553 kohm before. Doubling the feed's width (the feed, its diode and the two copies into DN from 64/4 to 128/4, so that MA2 keeps LS_N's current) lowers its conductance at the same 0.17 V of VSD, and took those ends to 1002 and 1730 kohm (rout bench, tt and ss_hot, extracted). With 32 um fingers the copies broke the kit's latch-up rule (see the note on the feed copies and the latch-up rule), so they are drawn as eight 16 um fingers each, and half_n widened from 132.2 to 191.7 um (Magic's log of `make layout`).
 
 The 240/2 follower left loop B 52.97 deg at ff_hot on the drawn core; the Miller cap XCM went from 18 x 18 to 22 x 22 um, which keeps 58.81 deg there (loop bench, ff_hot, extracted).
 
