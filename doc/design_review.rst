@@ -84,9 +84,9 @@ First review
        OUT, 0.113 ohm typical and 0.253 ohm at the high-resistance corner (strap
        budget of `make layout`). The
        shifters' Kelvin taps land on the OUT drain column next to the mirror input and
-       carry no load current. Extraction with wire resistance was tried once: thd_8ma at
+       carry no load current. Extraction with wire resistance was tried once: the thd bench at
        ff_hot, 1.62 V read -40.82 dB against -41.23 dB with capacitance only (first
-       drawn core), at 432 s per run against 26 s, so sign-off extracts capacitance
+       drawn core, extracted both ways in a scratch copy), at 432 s per run against 26 s, so sign-off extracts capacitance
        only and the budget stands for the straps.
      - make layout (strap budget, in CI); doc/layout.md
    * - R9
@@ -237,9 +237,9 @@ below are from the CI run on commit b2b0eb1 (schematic).
      - Margin on thd_8ma, pm_loop_b and bandwidth
      - The core is drawn and extracted, the wire estimates came out, and every row of
        the models configuration is judged with half_n and half_p extracted. What the
-       drawn core took, and its fixes: loop A fell to 49.4 deg at ff_cold (Miller cap
-       XCMN across M13, the note on loop A on the drawn core); thd_8ma over 40 seeds
-       had 10 runs above -40 dB (P follower and replica 240/2, input_ab's turnarounds
+       drawn core took, and its fixes: loop A fell to 49.4 deg at ff_cold (loop bench,
+       extracted; Miller cap XCMN across M13, the note on loop A on the drawn core); thd_8ma over 40 seeds
+       had 10 runs above -40 dB (thd bench, ff_hot, 1.62 V, extracted; P follower and replica 240/2, input_ab's turnarounds
        at L = 2, half_n's feed and copies 128/4 against the rout they cost at tt, XCM
        22 x 22 um; the note on thd_8ma over mismatch). Figures in the whole run of the
        README (extracted): thd_8ma -43.42 dB at ff_hot, 1.62 V, -41.65 dB worst of 40
@@ -267,8 +267,8 @@ below are from the CI run on commit b2b0eb1 (schematic).
        corner.
      - CI time
      - Not shortened. The whole CI run, with the core's configuration, the
-       mismatch rows and the extracted core, took 1505 s on 8 cores, of which the
-       models configuration's simulations took 1406 s, inside the 30 minutes. The
+       mismatch rows and the extracted core, took 1548 s on 8 cores, of which the
+       models configuration's simulations took 1449 s, inside the 30 minutes. The
        testmode bench is its longest single run (975 s at one corner, extracted, in a
        whole run outside CI), and the first thing to shorten by clock count if CI
        grows.

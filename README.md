@@ -120,7 +120,7 @@ make layout       # drawn core: GDS of half_n and half_p and their strap budget 
 make crossings    # outside CI: the benches at the crossings of process, supply, temperature and passives (record in doc/crossings.md)
 ```
 
-`make signoff` runs every bench at every corner against the specification's rows, and `make results` then rewrites the table above. `.ci/run` installs what it uses, builds the logic netlist and the drawn core, runs the tests and the whole sign-off of both configurations, and prints the pending list; on this machine (8 cores) it took 1505 s, of which the models configuration's simulations took 1406 s.
+`make signoff` runs every bench at every corner against the specification's rows, and `make results` then rewrites the table above. `.ci/run` installs what it uses, builds the logic netlist and the drawn core, runs the tests and the whole sign-off of both configurations, and prints the pending list; on this machine (8 cores) it took 1548 s, of which the models configuration's simulations took 1449 s.
 
 ## Benches
 
