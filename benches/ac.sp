@@ -8,8 +8,13 @@ Iin 0 in dc 0 ac 1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 ac dec 40 1k 1g
 let gain_db = db(i(vload))
+let phase_deg = 180/pi*cph(i(vload))
+wrdata ac.txt gain_db phase_deg
 meas ac gain_low_db find gain_db at=1k
 let edge_db = gain_low_db - 3
 meas ac f3db when gain_db=$&edge_db fall=1
