@@ -7,18 +7,19 @@ ragexc testmode: gain read at ATEST in test mode against normal-mode gain, one r
 .include $ROOT/benches/include/norton.inc
 
 * The pad source keeps driving +0.4 mA through test mode, where the park switch
-* must take it. The tester's 50 ohm load opens at 6 us, after tg_sense has closed.
+* must take it. The tester's 50 ohm load opens at 4 us, after tg_sense has closed.
 Iin 0 in dc 0.4m
 Vload out load_switch 0
 Sload load_switch load_return tester_load 0 tester_switch
 Rload load_return vmid 50
-Vtester_load tester_load 0 pwl(0 1 6u 1 6.01u 0)
+Vtester_load tester_load 0 pwl(0 1 4u 1 4.01u 0)
 .model tester_switch sw(vt=0.5 vh=0.1 ron=1m roff=1e12)
 
-* reset until 1 us, TEST_O at 5 us, TEST_I at 6 us, 10 MHz clock throughout
-Vrst_n rst_n_s 0 pwl(0 0 1u 0 1.001u {vdd})
-Vtest_o test_o_s 0 pwl(0 0 5u 0 5.001u {vdd})
-Vtest_i test_i_s 0 pwl(0 0 6u 0 6.001u {vdd})
+* reset until 0.5 us, TEST_O and TEST_I at 3 us, 10 MHz clock throughout. The first
+* R phase starts 37 clocks after TEST_O, near 6.7 us, with the test current on since 3.6 us.
+Vrst_n rst_n_s 0 pwl(0 0 0.5u 0 0.501u {vdd})
+Vtest_o test_o_s 0 pwl(0 0 3u 0 3.001u {vdd})
+Vtest_i test_i_s 0 pwl(0 0 3u 0 3.001u {vdd})
 Vclk clk_s 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 
 * Gear integration with trtol=1: at the default truncation tolerance ngspice resolved
@@ -28,14 +29,14 @@ Vclk clk_s 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 
 .control
 set num_threads=1
-tran 2n 19u 0 5n
+tran 2n 10u 0 5n
 
 * normal mode, the same +0.4 mA input into the load
-meas tran iout_normal avg i(vload) from=3.5u to=4.5u
+meas tran iout_normal avg i(vload) from=1.5u to=2.5u
 let normal_gain = iout_normal/0.4m
 
-* the first R phase that starts after 10 us, with the S phase just before it
-meas tran phase_r_start when v(phase)=0.9 rise=1 td=10u
+* the first R phase, with the S phase just before it
+meas tran phase_r_start when v(phase)=0.9 rise=1 td=4u
 let s_from = phase_r_start - 1.2u
 let s_to = phase_r_start - 0.2u
 let r_from = phase_r_start + 2u
