@@ -65,6 +65,22 @@ route_violations is the sum of five counts, and each was 0 in the same run:
 
 A missing report, an unparsed count or a corner with no constrained path stops the script with an error, so the bench never prints a figure that it did not read.
 
+## Benches on the routed block
+
+The larger netlist moved the benches' figures very little, at most 1 mV on a rail margin. The transistor-level check of the sequence alone (benches/blocks/ctrl.sp, tt) reported 3 S phases, 2 R phases and no failure. Runs with `signoff sim ... --samples 0`, half_n and half_p extracted and the rest schematic, against the same figures of the full sign-off run on commit 0992b42, whose benches included the netlist of the earlier hand-written Verilog reader:
+
+| Bench, corner | Figure | Reader's netlist | Routed block |
+|---|---|---|---|
+| function, tt | iout_amplitude_ma | 7.9723 | 7.9723 |
+| testmode, tt | in_rail_margin_v | 0.59202 | 0.59214 |
+| testmode, tt | test_gain_error_pct | -0.16325 | -0.16325 |
+| testmode, ss_cold | in_rail_margin_v | 0.53268 | 0.53271 |
+| testmode, ss_cold | test_gain_error_pct | -0.02575 | -0.02575 |
+| reset, tt | reset_in_rail_margin_v | 0.55153 | 0.55254 |
+| reset, tt | reset_iout_error_pct | -0.03691 | -0.03691 |
+
+The routed block makes the transients slower, though. The testmode bench at tt took 1015 s of CPU time on the routed block against 441 s on the reader's netlist (two `signoff sim` runs on the same machine, each beside other runs), and 953 s at ss_cold. The port buffers and the clock tree switch at every clock edge and add 28% more transistors, but which of them costs the time has not been measured.
+
 ## Netlist for ngspice
 
 write_cdl names the cells' ports in the kit's order, so the netlist needs only three fixes, which flow/cdl_spice.awk makes (tests/test_flow_netlist.py has its cases):
