@@ -79,7 +79,7 @@ The larger netlist moved the benches' figures very little, at most 1 mV on a rai
 | reset, tt | reset_in_rail_margin_v | 0.55153 | 0.55254 |
 | reset, tt | reset_iout_error_pct | -0.03691 | -0.03691 |
 
-The routed block makes the transients slower, though. The testmode bench at tt took 1015 s of CPU time on the routed block against 441 s on the reader's netlist (two `signoff sim` runs on the same machine, each beside other runs), and 953 s at ss_cold. The port buffers and the clock tree switch at every clock edge and add 28% more transistors, but which of them costs the time has not been measured.
+The routed block makes the transients slower, though. The testmode bench at tt took 1014 s of CPU time on the routed block against 441 s on the reader's netlist (two `signoff sim` runs on the same machine, each beside other runs), and 953 s at ss_cold. The port buffers and the clock tree switch at every clock edge and add 28% more transistors, but which of them costs the time has not been measured.
 
 ## Netlist for ngspice
 
