@@ -1,4 +1,4 @@
-"""Command line: python3 -m ragexc_measure {thd,impedance,gain,margin} ..."""
+"""Command line: python3 -m ragexc_measure {thd,impedance,gain,margin,logic} ..."""
 
 import argparse
 import glob
@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from . import MeasureError, gain, impedance, margin, thd, wrdata
+from . import MeasureError, gain, impedance, logic, margin, thd, wrdata
 
 FIGURE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
@@ -178,6 +178,30 @@ def run_margin(options):
     return figures, comments
 
 
+# logic
+
+def run_logic(options):
+    if options.normal_from >= options.normal_to:
+        fail(f"normal-mode window {options.normal_from:g} to {options.normal_to:g} s is empty")
+    record = wrdata.read(options.file)
+    end = record.column("time")[-1]
+    if end < options.stop * (1 - 1e-6):
+        fail(f"{record.path}: ends at {end:g} s, before {options.stop:g} s")
+    report = measured(
+        record,
+        logic.check,
+        record,
+        options.pad_current,
+        (options.normal_from, options.normal_to),
+        options.phase_clocks,
+        options.ratio,
+        options.tolerance_pct,
+    )
+    comments = [f"FAIL {line}" for line in report.failures]
+    figures = [("failures", len(report.failures), "d"), ("checks", report.checks, "d")]
+    return figures + report.figures, comments
+
+
 def build_parser():
     parser = Parser(prog="python3 -m ragexc_measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -226,6 +250,17 @@ def build_parser():
     )
     margin_command.add_argument("jobs", nargs="+", type=margin_job, metavar="FIGURE=PATTERN[,PATTERN]")
     margin_command.set_defaults(run=run_margin)
+
+    logic_command = commands.add_parser("logic", help="checks of the test sequence on the logic bench's record")
+    logic_command.add_argument("--pad-current", type=float, required=True)
+    logic_command.add_argument("--normal-from", type=float, required=True)
+    logic_command.add_argument("--normal-to", type=float, required=True)
+    logic_command.add_argument("--stop", type=float, required=True, help="the transient's stop time")
+    logic_command.add_argument("--phase-clocks", type=int, default=32)
+    logic_command.add_argument("--ratio", type=float, default=10.0, help="R_ref over R_sense")
+    logic_command.add_argument("--tolerance-pct", type=float, default=3.0)
+    logic_command.add_argument("file")
+    logic_command.set_defaults(run=run_logic)
     return parser
 
 
