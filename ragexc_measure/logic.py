@@ -183,14 +183,16 @@ def check(record, pad_current, normal_window, phase_clocks=32, ratio=10.0, toler
     while_free("tg_sense closed under the taps",
                ((wave["sel_s"] > low) | (wave["sel_r"] > low)) & (wave["en_sense"] < high),
                "a tap on with tg_sense not fully on")
-    unfed = [run for run in whole if run.kind == "R" and not sample["en_test"][run.first - 1]]
+    unfed = [run for run in whole if run.kind == "R" and not sample["en_test"][run.first]]
     report.check("R phase starts with the test current", not unfed, ", ".join(
         f"{sample_times[run.first] * 1e6:.3f} us" for run in unfed))
     order = []
     for a, b in zip(phases, phases[1:]):
         if b.first - a.last != 2 or not clean[a.first:b.last + 1].all():
             continue
-        expected = "S" if a.kind == "R" or not sample["en_test"][b.first - 1] else "R"
+        # R needs the test current on both sides of the edge that chooses it
+        fed = sample["en_test"][b.first - 1] and sample["en_test"][b.first]
+        expected = "R" if a.kind == "S" and fed else "S"
         if b.kind != expected:
             order.append(f"{b.kind} after {a.kind} at {sample_times[b.first] * 1e6:.3f} us")
     report.check("S and R in turn", not order, ", ".join(order))

@@ -90,8 +90,9 @@ module ragexc_ctrl (
   assign in_phase = (phase_state == PhaseS) || (phase_state == PhaseR);
 
   // SEL_S waits one clock for EN_SENSE, so that tg_sense is closed before ATEST is
-  // connected. The choice of R needs EN_TEST itself, not the synchronised pin, because
-  // R_ref carries no current before the test leg is switched on.
+  // connected. The choice of R needs EN_TEST itself, because R_ref carries no current
+  // before the test leg is switched on, and the synchronised pin too, because with it low
+  // the input path leaves the test current at the same edge as the R phase would start.
   always_comb begin
     phase_next = phase_state;
     case (phase_state)
@@ -100,7 +101,7 @@ module ragexc_ctrl (
       PhaseR:   if (&phase_count) phase_next = IdleAfterR;
       IdleAfterS:
         if (!test_o_sync) phase_next = PhaseOff;
-        else if (EN_TEST) phase_next = PhaseR;
+        else if (EN_TEST && test_i_sync) phase_next = PhaseR;
         else phase_next = PhaseS;
       IdleAfterR:
         if (test_o_sync) phase_next = PhaseS;

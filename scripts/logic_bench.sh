@@ -40,7 +40,7 @@ fi
 
 # checks on the record; the stop time must match the deck's tran line
 PYTHONPATH="$root${PYTHONPATH:+:$PYTHONPATH}" SIGNOFF_DIR="$run" python3 -m ragexc_measure logic \
-  --pad-current 0.4e-3 --normal-from 3e-6 --normal-to 4e-6 --stop 76e-6 logic.txt \
+  --pad-current 0.4e-3 --normal-from 3e-6 --normal-to 4e-6 --stop 88e-6 logic.txt \
   || fail "the checks of the record could not run"
 
 # reset test

@@ -3,7 +3,7 @@ import pytest
 
 VDD = 1.8
 PERIOD = 100e-9
-STOP = 76e-6
+STOP = 88e-6
 PAD = 0.4e-3
 CHAIN = [(1, 0, 0), (1, 1, 0), (0, 1, 0), (0, 1, 1)]
 NAMES = ["clk", "rst_n", "test_i", "test_o", "en_in", "park_in", "en_test", "en_sense", "sel_s",
@@ -12,15 +12,16 @@ NAMES = ["clk", "rst_n", "test_i", "test_o", "en_in", "park_in", "en_test", "en_
 
 # the logic bench's pin schedule, in microseconds
 RESETS = [(0, 1.02), (70.02, 70.52)]
-TEST_O = [(4.02, 15.02), (21.02, 34.52), (40.02, 48.02), (56.02, 73.02)]
-TEST_I = [(5.02, 18.02), (20.02, 29.02), (42.02, 45.02), (55.02, 62.92), (64.02, 73.02)]
+TEST_O = [(4.02, 15.02), (21.02, 34.52), (40.02, 48.02), (56.02, 73.02), (78.02, 83.02)]
+TEST_I = [(5.02, 18.02), (20.02, 29.02), (42.02, 45.02), (55.02, 62.92), (64.02, 73.02),
+          (77.02, 81.42)]
 
 
 def high(intervals, moment):
     return any(start * 1e-6 <= moment < stop * 1e-6 for start, stop in intervals)
 
 
-def sequencer(phase_clocks=32, skip_parked=False):
+def sequencer(phase_clocks=32, skip_parked=False, late_release=False):
     """Outputs after each rising clock edge, from a cycle model of ragexc_ctrl."""
     edges = 50e-9 + PERIOD * np.arange(int(STOP / PERIOD))
     rows = []
@@ -43,7 +44,8 @@ def sequencer(phase_clocks=32, skip_parked=False):
         elif state in ("S", "R"):
             following = "idle " + state if count == phase_clocks - 1 else state
         elif state == "idle S":
-            following = "off" if not sync_o else "R" if en_test else "S"
+            fed = en_test and (sync_i or late_release)
+            following = "off" if not sync_o else "R" if fed else "S"
         else:
             following = "S" if sync_o else "off"
         sense = sync_o or sel_s or sel_r
@@ -61,8 +63,8 @@ def sequencer(phase_clocks=32, skip_parked=False):
     return rows
 
 
-def record(path, phase_clocks=32, skip_parked=False, gain_scale=1.0, stop=STOP):
-    rows = sequencer(phase_clocks, skip_parked)
+def record(path, phase_clocks=32, skip_parked=False, late_release=False, gain_scale=1.0, stop=STOP):
+    rows = sequencer(phase_clocks, skip_parked, late_release)
     edges = np.array([edge for edge, _ in rows])
     ramp = np.arange(-3e-9, 4e-9, 0.25e-9)
     pins = np.array([start * 1e-6 for pin in (RESETS, TEST_O, TEST_I) for pair in pin for start in pair])
@@ -145,6 +147,15 @@ def test_short_phase(tmp_path, measure):
     run = logic(measure, record(tmp_path / "short.txt", phase_clocks=31))
     assert run.returncode == 0, run.stderr
     assert any(line.startswith("FAIL phase length") for line in run.comments)
+
+
+def test_r_phase_without_test_current(tmp_path, measure):
+    # R chosen on EN_TEST alone starts as the test current turns off at 81.42 us
+    run = logic(measure, record(tmp_path / "late.txt", late_release=True))
+    assert run.returncode == 0, run.stderr
+    failed = " ".join(run.comments)
+    assert "R phase starts with the test current" in failed
+    assert "S and R in turn" in failed
 
 
 def test_release_coverage(clean, tmp_path, measure):

@@ -21,17 +21,21 @@ Vmid vmid 0 {vdd/2}
 * TEST_I then TEST_O, TEST_I released in an S phase and TEST_O in an idle clock
 * TEST_O then TEST_I, TEST_I released in an R phase and TEST_O in an S phase
 * TEST_I then TEST_O, TEST_I released in an idle clock and raised again, then reset
+* TEST_I then TEST_O, TEST_I released so that its synchroniser falls just before the
+* idle clock that chooses the next phase, TEST_O released in the phase that follows
 Vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 Vrst_n rst_n 0 pwl(0 0 1.02u 0 1.021u {vdd} 70.02u {vdd} 70.021u 0 70.52u 0 70.521u {vdd})
 Vtest_o test_o 0 pwl(0 0 4.02u 0 4.021u {vdd} 15.02u {vdd} 15.021u 0
 + 21.02u 0 21.021u {vdd} 34.52u {vdd} 34.521u 0
 + 40.02u 0 40.021u {vdd} 48.02u {vdd} 48.021u 0
-+ 56.02u 0 56.021u {vdd} 73.02u {vdd} 73.021u 0)
++ 56.02u 0 56.021u {vdd} 73.02u {vdd} 73.021u 0
++ 78.02u 0 78.021u {vdd} 83.02u {vdd} 83.021u 0)
 Vtest_i test_i 0 pwl(0 0 5.02u 0 5.021u {vdd} 18.02u {vdd} 18.021u 0
 + 20.02u 0 20.021u {vdd} 29.02u {vdd} 29.021u 0
 + 42.02u 0 42.021u {vdd} 45.02u {vdd} 45.021u 0
 + 55.02u 0 55.021u {vdd} 62.92u {vdd} 62.921u 0
-+ 64.02u 0 64.021u {vdd} 73.02u {vdd} 73.021u 0)
++ 64.02u 0 64.021u {vdd} 73.02u {vdd} 73.021u 0
++ 77.02u 0 77.021u {vdd} 81.42u {vdd} 81.421u 0)
 
 * control logic, RTL in Icarus
 apins [clk rst_n test_i test_o] [clk_d rst_n_d test_i_d test_o_d] pin_bridge
@@ -96,7 +100,8 @@ Rload load_return vmid 50
 Vtester_load tester_load 0 pwl(0 1 4.62u 1 4.621u 0 15.02u 0 15.021u 1
 + 21.62u 1 21.621u 0 34.52u 0 34.521u 1
 + 40.62u 1 40.621u 0 48.02u 0 48.021u 1
-+ 56.62u 1 56.621u 0 70.02u 0 70.021u 1)
++ 56.62u 1 56.621u 0 70.02u 0 70.021u 1
++ 78.62u 1 78.621u 0 83.02u 0 83.021u 1)
 .model tester_switch sw(vt=0.5 vh=0.1 ron=1m roff=1e12)
 
 .control
@@ -106,7 +111,7 @@ set wr_singlescale
 option numdgt=7
 save clk rst_n test_i test_o en_in park_in en_test en_sense sel_s sel_r phase
 + vdd vmid in atest s r i(vload) i(vtg_in) i(vpark) i(vtest)
-tran 2n 76u 0 5n
+tran 2n 88u 0 5n
 wrdata logic.txt clk rst_n test_i test_o en_in park_in en_test en_sense sel_s sel_r phase
 + vdd vmid in atest s r i(vload) i(vtg_in) i(vpark) i(vtest)
 .endc
