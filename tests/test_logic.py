@@ -7,8 +7,7 @@ STOP = 88e-6
 PAD = 0.4e-3
 CHAIN = [(1, 0, 0), (1, 1, 0), (0, 1, 0), (0, 1, 1)]
 NAMES = ["clk", "rst_n", "test_i", "test_o", "en_in", "park_in", "en_test", "en_sense", "sel_s",
-         "sel_r", "phase", "vdd", "vmid", "in", "atest", "s", "r", "i(vload)", "i(vtg_in)",
-         "i(vpark)", "i(vtest)"]
+         "sel_r", "phase", "vdd", "vmid", "in", "atest", "s", "r", "i(vload)", "i(vtg_in)", "i(vtest)"]
 
 # the logic bench's pin schedule, in microseconds
 RESETS = [(0, 1.02), (70.02, 70.52)]
@@ -97,7 +96,7 @@ def record(path, phase_clocks=32, skip_parked=False, late_release=False, gain_sc
     atest = 0.9 + (s - 0.9) * sel_s + (r - 0.9) * sel_r
     columns = [clock, rst_n, pin(TEST_I), pin(TEST_O), *outputs.T,
                np.full(time.size, VDD), np.full(time.size, 0.9), np.full(time.size, 0.95),
-               atest, s, r, np.full(time.size, 10 * PAD), PAD * en_in, PAD * park_in, PAD * en_test]
+               atest, s, r, np.full(time.size, 10 * PAD), PAD * en_in, PAD * en_test]
     header = " time           " + "".join(f"{name:<15}" for name in NAMES)
     np.savetxt(path, np.column_stack([time] + columns), fmt="% .7e", header=header, comments="")
     return path

@@ -110,9 +110,9 @@ set wr_vecnames
 set wr_singlescale
 option numdgt=7
 save clk rst_n test_i test_o en_in park_in en_test en_sense sel_s sel_r phase
-+ vdd vmid in atest s r i(vload) i(vtg_in) i(vpark) i(vtest)
++ vdd vmid in atest s r i(vload) i(vtg_in) i(vtest)
 tran 2n 88u 0 5n
 wrdata logic.txt clk rst_n test_i test_o en_in park_in en_test en_sense sel_s sel_r phase
-+ vdd vmid in atest s r i(vload) i(vtg_in) i(vpark) i(vtest)
++ vdd vmid in atest s r i(vload) i(vtg_in) i(vtest)
 .endc
 .end
