@@ -10,7 +10,7 @@ The clock runs at 10 MHz for 88 us. After the first reset, 1 us of normal mode g
 
 ## Checks
 
-Each check counts once, however often it is broken, and each failure prints a line that starts with `# FAIL` and gives the first time it was seen. Clocked checks read the outputs 2 ns before every rising clock edge. Analog checks read every time point of the record. Because the asynchronous reset moves every output at once (see the note on the reset from test mode), the switching rules are not applied for 20 ns after RST_N falls.
+Each check counts once however often it is broken (the gain once for each reading), and each failure prints a line that starts with `# FAIL` and gives the first time it was seen. Clocked checks read the outputs 2 ns before every rising clock edge. Analog checks read every time point of the record. Because the asynchronous reset moves every output at once (see the note on the reset from test mode), the switching rules are not applied for 20 ns after RST_N falls.
 
 | Group | Checks |
 |---|---|
@@ -33,4 +33,4 @@ The reset test instantiates the block once for each of the 27 states of TEST_I, 
 | test_gain_error_pct | +0.24 % |
 | x_outputs | 0 of 4401 cases |
 
-These are from `signoff sim signoff/ragexc.toml logic --samples 0` (logic bench, no corners, the placeholder model). The bench takes about 8 s on one core. The placeholder is linear (10 A/A, 2 kohm input, 1 Mohm output, one pole at 1.7 MHz), so the gain figures only show that the reading works. The normal-mode gain is 0.2% low because the pad's 1 Mohm takes part of the input current through the 2 kohm input.
+These are from `signoff sim signoff/ragexc.toml logic --samples 0` (logic bench, no corners, the placeholder model). The bench takes 5 to 8 s on one core. The placeholder is linear (10 A/A, 2 kohm input, 1 Mohm output, one pole at 1.7 MHz), so the gain figures only show that the reading works. The normal-mode gain is 0.2% low because the pad's 1 Mohm takes part of the input current through the 2 kohm input.
