@@ -28,3 +28,6 @@ export PLACE_DENSITY = 0.6
 # conb_1 beside some cells breaks npc.2
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# outputs straight from their flip-flops
+export DONT_BUFFER_PORTS = 1
