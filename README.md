@@ -111,13 +111,17 @@ The model's circuit fault and the logic's fault come with those parts (signoff/p
 
 ## Getting started
 
-The project needs the sign-off command `signoff` on PATH, ngspice, Yosys, the SKY130 kit under $PDK_ROOT, and Python 3 with numpy, scipy and pytest (`.ci/run` installs what is missing). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the pending list, signoff/pending, which CI prints.
+The project needs the sign-off command `signoff` on PATH, ngspice, Yosys, OpenROAD with the stock flow (ORFS) under $FLOW_HOME, Magic, Netgen, KLayout, Icarus Verilog, OpenVAF, the SKY130 kit under $PDK_ROOT, and Python 3 with numpy, scipy and pytest (`.ci/run` installs the Python packages and checks for the rest). `make datasheet` also needs matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the pending list, signoff/pending, which CI prints.
 
 ```
-make function     # main job: the whole IP with its logic, function bench at tt
-make test         # pytest cases of the measurement package
-make layout       # drawn core: GDS of half_n and half_p and their strap budget (doc/layout.md)
-make crossings    # outside CI: the benches at the crossings of process, supply, temperature and passives (record in doc/crossings.md)
+make function       # main job: the whole IP with its logic, function bench at tt
+make test           # pytest cases of the measurement package
+make logic          # the control logic through the OpenROAD flow; the routed block for the benches (doc/logic.md)
+make layout         # drawn core: GDS of half_n and half_p and their strap budget (doc/layout.md)
+make model          # the Verilog-A model compiled by OpenVAF
+make thd-amplitude  # outside CI: THD against amplitude on the model, fitted at each corner (doc/thd_amplitude.md)
+make datasheet      # the datasheet's tables and curves from the last whole sign-off run (doc/datasheet.md)
+make crossings      # outside CI: the benches at the crossings of process, supply, temperature and passives (doc/crossings.md)
 ```
 
 `make signoff` runs every bench at every corner against the specification's rows, and `make results` then rewrites the table above. `.ci/run` installs what it uses, builds the logic netlist and the drawn core, runs the tests and the whole sign-off of both configurations, and prints the pending list; on this machine (8 cores) it took 1548 s, of which the models configuration's simulations took 1449 s.
@@ -134,9 +138,11 @@ make crossings    # outside CI: the benches at the crossings of process, supply,
 | loop | blocks wired with Tian probes at both mirror gates and both assist outputs, -8 to +8 mA in 1 mA steps and four forced quiescent points | pm_a_deg, pm_b_deg, and the output current or forced OUT offset of each one's worst point |
 | idle | whole IP, transient, supply current averaged (IREF included) | iq_ua |
 | startup | whole IP, supply ramped over 10 us, M14 and M12 (read through copies of their output units driven from the mirror gates and OUT) timed into a 1 % band of a separate operating point | settle_us, M14's and M12's quiescent currents |
-| testmode | whole IP with the logic clocked at 10 MHz, normal mode then TEST_O and TEST_I, ATEST read in both phases, pad source kept on | test_gain_error_pct, V(OUT) and XP - OUT in test mode, IN's least distance to a rail |
+| testmode | whole IP with the logic clocked at 10 MHz, normal mode then TEST_O and TEST_I together, ATEST read in the first R phase and the S phase before it, pad source kept on, 10 us | test_gain_error_pct, V(OUT) and XP - OUT in test mode, IN's least distance to a rail |
 | reset | whole IP with the logic, RST_N from test mode with the pad source still on, the tester's 50 Ω load taken off and put back | IN's least distance to a rail, the output current's return after reset |
 | testgain | the testmode bench's measurement with the enables held by the bench in each state, no logic or clock, so 40 mismatch seeds take seconds | test_gain_error_pct |
+| logic | rtl/ragexc_ctrl.sv in Icarus through ngspice's d_cosim around the Verilog-A model, with the test path as switch and resistor models, every sequence of the test procedure checked; and a reset test in Icarus from every input state (no corners) | failures, x_outputs |
+| flow | flow/run.sh: the stock OpenROAD flow on ragexc_ctrl, timed one corner at a time at the kit's slow and fast views with a 5 % derate, and the routed block's checks (no corners) | setup_slack_ns, hold_slack_ns, route_violations |
 | core (signoff/core.toml) | the drawn output branch alone, extracted, from each mirror input to the 50 Ω load at mid-supply, quiescent | bw_mhz, the lower of the two halves |
 
-Every bench feeds the input through a Norton source of 1 MΩ and 2 pF, returns the load to a VMID source at VDD/2, drives every digital pin through 1 kΩ with 1 ns edges, and runs ngspice on one thread. The post scripts of thd, rout, transfer and loop are the package ragexc_measure, which has its own tests in tests/. The function and testmode benches include the control logic as sky130_fd_sc_hd cells (`make logic` synthesises rtl/ragexc_ctrl.sv with Yosys and writes build/logic/ragexc_ctrl.spice) and integrate with gear and trtol=1, since ngspice's default step control resolved flip-flops wrongly at a clock edge (doc/notes). benches/blocks/ holds two unit benches run by hand while designing (the control logic alone, the test path alone); they are not part of the sign-off.
+Every bench feeds the input through a Norton source of 1 MΩ and 2 pF, returns the load to a VMID source at VDD/2, drives every digital pin through 1 kΩ with 1 ns edges, and runs ngspice on one thread. The post scripts of thd, rout, transfer and loop are the package ragexc_measure, which has its own tests in tests/. The function, testmode, reset, idle and startup benches include the control logic as the routed block of sky130_fd_sc_hd cells (`make logic` takes rtl/ragexc_ctrl.sv through the stock OpenROAD flow and writes build/logic/ragexc_ctrl.spice, see doc/logic.md), and the function, testmode and reset benches integrate with gear and trtol=1, since ngspice's default step control resolved flip-flops wrongly at a clock edge (doc/notes). benches/blocks/ holds two unit benches run by hand while designing (the control logic alone, the test path alone); they are not part of the sign-off.
