@@ -7,6 +7,7 @@ CONFIG = signoff/ragexc.toml
 include mk/logic.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/model.mk
 
 .PHONY: all test function signoff results clean
 

@@ -1,0 +1,168 @@
+"""Model bench: fits model/ragexc.va on the core at one corner and compares THD.
+
+Run by signoff as a command bench (python3 -m ragexc_measure.model_bench) from the
+project's root, with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from . import MeasureError, model_fit, thd, wrdata
+
+DECKS = Path("benches/model")
+SOURCE = Path("model/ragexc.va")
+F0 = 10e3
+PERIODS = 2
+HARMONICS = 10
+RAMP_START = 272e-6
+
+# ngspice reads these from the run folder; the kit's models need the HSPICE mode
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def run_deck(template, folder, **values):
+    """Writes DECKS/template into folder with its fields filled, and runs ngspice there."""
+    text = Template((DECKS / template).read_text()).substitute(values)
+    deck = folder / template
+    deck.write_text(text)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as stream:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+            stdin=subprocess.DEVNULL,
+        )
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise MeasureError(f"{deck}: ngspice exited with {result.returncode} (see {log.name})")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "aborted" in lowered or "timestep too small" in lowered:
+            raise MeasureError(f"{deck}: {line.strip()}")
+
+
+def compile_model(target):
+    result = subprocess.run(
+        ["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True,
+        stdin=subprocess.DEVNULL,
+    )
+    if result.returncode != 0 or not target.is_file():
+        message = (result.stderr or result.stdout).strip().splitlines()
+        raise MeasureError(f"openvaf failed on {SOURCE}: {message[-1] if message else result.returncode}")
+
+
+def ramp_part(record):
+    keep = record.column("time") >= RAMP_START
+    if np.count_nonzero(keep) < 50:
+        raise MeasureError(f"{record.path}: the ramp holds {np.count_nonzero(keep)} points")
+    return keep
+
+
+def thd_of(path):
+    record = wrdata.read(str(path))
+    try:
+        spectrum = thd.measure(record.column("time"), record.column("i(vload)"), F0, PERIODS, HARMONICS)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return spectrum
+
+
+def transistor_records(folder, fields):
+    for deck in ("transfer.sp", "rout.sp", "ac.sp", "thd.sp"):
+        run_deck(deck, folder, **fields)
+
+    transfer = wrdata.read(str(folder / "transfer.txt"))
+    keep = ramp_part(transfer)
+    column = lambda name: transfer.column(name)[keep]
+    current_in = model_fit.input_current(column("i(vsense)"), column("v_in"))
+    transfer_columns = {
+        "time": column("time"),
+        "current_in": current_in,
+        "current_out": column("i(vload)"),
+        "v_out": column("v_out"),
+        "v_xin": column("v_xin"),
+        "copy_n": column("i(vcopy_n)"),
+        "copy_p": column("i(vcopy_p)"),
+    }
+
+    rout = wrdata.read(str(folder / "rout.txt"))
+    forced = rout.column("time") >= 122e-6
+    rout_columns = {"v_out": rout.column("v_out")[forced], "current_out": rout.column("i(vforce)")[forced]}
+
+    ac = wrdata.read(str(folder / "ac.txt"))
+    ac_columns = {"frequency": ac.column("frequency"), "gain": ac.column("gain")}
+    return transfer_columns, rout_columns, ac_columns
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    vdd = float(environment("SIGNOFF_VDD"))
+    fields = {
+        "header": environment("SIGNOFF_HEADER"),
+        "netlist": environment("SIGNOFF_NETLIST"),
+        "root": str(Path.cwd()),
+    }
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # transistors, then the fit
+    transfer, rout, ac = transistor_records(folder, fields)
+    model = model_fit.fit(transfer, rout, ac)
+    model.save(folder / "fit.json")
+    card = folder / "ragexc_fit.inc"
+    card.write_text(model.card())
+
+    # the model on the same input
+    osdi = folder / "ragexc.osdi"
+    compile_model(osdi)
+    model_fields = {"root": fields["root"], "vdd": f"{vdd:g}", "card": str(card), "osdi": str(osdi)}
+    run_deck("model_transfer.sp", folder, **model_fields)
+    run_deck("model_thd.sp", folder, amplitude="0.8m", record="model_thd.txt", **model_fields)
+
+    swept = wrdata.read(str(folder / "model_transfer.txt"))
+    keep = ramp_part(swept)
+    model_in = model_fit.input_current(swept.column("i(vsense)")[keep], swept.column("v_in")[keep])
+    residual = model_fit.residual(
+        model_in, swept.column("i(vload)")[keep], transfer["current_in"], transfer["current_out"]
+    )
+
+    transistor = thd_of(folder / "thd.txt")
+    behavioural = thd_of(folder / "model_thd.txt")
+
+    figures = [
+        ("thd_error_db", behavioural.thd_db - transistor.thd_db, ".3f"),
+        ("thd_model_db", behavioural.thd_db, ".3f"),
+        ("thd_transistor_db", transistor.thd_db, ".3f"),
+        ("gain_p", model.gain_p, ".5f"),
+        ("gain_n", model.gain_n, ".5f"),
+        ("residual_1ma_ua", residual * 1e6, ".4f"),
+        ("iq_ua", model.iq * 1e6, ".4f"),
+        ("knee_p_ma", model.knee_p * 1e3, ".4f"),
+        ("knee_n_ma", model.knee_n * 1e3, ".4f"),
+        ("gds_us", model.gds * 1e6, ".5f"),
+        ("pole_mhz", model.pole / 1e6, ".4f"),
+        ("xin_rest_mv", model.v_rest * 1e3, ".4f"),
+    ]
+    for name, value, form in figures:
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    for name, value, form in figures:
+        print(f"{name} = {value:{form}}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"model bench: error: {error}", file=sys.stderr)
+        sys.exit(1)
