@@ -16,18 +16,20 @@ fail() {
 }
 
 # tools and kit
-for command in make openroad yosys klayout awk; do
+for command in make openroad yosys klayout magic awk; do
   command -v "$command" >/dev/null 2>&1 || fail "$command is not on PATH"
 done
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold the ORFS flow"
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || fail "PDK_ROOT does not hold sky130A"
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
 rules=$PDK_ROOT/sky130A/libs.tech/openlane
+magicrc=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 masters=$cells/spice/sky130_fd_sc_hd.spice
 [ -f "$masters" ] || fail "$masters not found"
+[ -f "$magicrc" ] || fail "$magicrc not found"
 
 # A report left from an earlier run must never be read as this run's.
-rm -rf "$out/orfs" "$out/timing" "$out/checks.log" "$out"/ragexc_ctrl.*
+rm -rf "$out/orfs" "$out/timing" "$out/extract" "$out/checks.log" "$out/extract.log" "$out"/ragexc_ctrl.*
 mkdir -p "$out/timing"
 
 # stock flow
@@ -92,12 +94,29 @@ route_drc=$(grep -c "violation type" "$reports/5_route_drc.rpt" || true)
 layout_drc=$(tr -d '[:space:]' < "$reports/6_drc_count.rpt" 2>/dev/null || true)
 [[ "$layout_drc" =~ ^[0-9]+$ ]] || fail "no count in $reports/6_drc_count.rpt"
 
-# routed block for ngspice
+# routed block for ngspice, by cells and as extracted
 # The ports are put in the order of cells/ragexc.spice.
 ports="CLK RST_N TEST_I TEST_O EN_IN PARK_IN EN_TEST EN_SENSE SEL_S SEL_R PHASE VDD VSS"
 awk -v ports="$ports" -v masters="$masters" -f "$root/flow/cdl_spice.awk" "$out/ragexc_ctrl.cdl" \
   > "$out/ragexc_ctrl.spice.partial" || fail "the netlist for ngspice was not written"
+mkdir -p "$out/extract"
+FLOW_GDS=$results/6_final.gds FLOW_OUT=$out/extract \
+  magic -dnull -noconsole -rcfile "$magicrc" "$root/flow/extract.tcl" > "$out/extract.log" 2>&1 \
+  || fail "Magic stopped, see $out/extract.log"
+[ -f "$out/extract/ragexc_ctrl.ext.spice" ] || fail "Magic wrote no netlist, see $out/extract.log"
+awk -v ports="$ports" -f "$root/flow/ext_spice.awk" "$out/extract/ragexc_ctrl.ext.spice" \
+  > "$out/ragexc_ctrl.ext.spice.partial" || fail "the extracted netlist for ngspice was not written"
+
+# Every transistor of the cells must come out of the layout, and no other.
+cells_count=$(awk '$1 == ".subckt" { cell = $2; top = (cell == "ragexc_ctrl") }
+  /^X/ { if (top) placed[$NF]++; else if (/sky130_fd_pr__/) inside[cell]++ }
+  END { for (cell in placed) total += placed[cell] * inside[cell]; print total + 0 }' "$out/ragexc_ctrl.spice.partial")
+extracted_count=$(grep -c '^X' "$out/ragexc_ctrl.ext.spice.partial" || true)
+[ "$cells_count" -gt 0 ] && [ "$cells_count" -eq "$extracted_count" ] \
+  || fail "Magic found $extracted_count transistors, the cells hold $cells_count"
+echo "flow: $extracted_count transistors extracted, as many as the cells hold"
 mv "$out/ragexc_ctrl.spice.partial" "$out/ragexc_ctrl.spice"
+mv "$out/ragexc_ctrl.ext.spice.partial" "$out/ragexc_ctrl.ext.spice"
 
 # figures
 echo "route_drc_violations = $route_drc"

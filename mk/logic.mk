@@ -1,14 +1,18 @@
-# ragexc_ctrl routed by the stock ORFS flow, as a transistor-level netlist for the benches
+# ragexc_ctrl routed by the stock ORFS flow, as transistor-level netlists for the benches
 
 LOGIC_BUILD ?= build/logic
 
 .PHONY: logic
 logic: $(LOGIC_BUILD)/ragexc_ctrl.spice
 
-# The flow writes the netlist with the kit's cells appended. It is copied under a
-# temporary name and moved, so a failed run leaves no file that looks current.
+# The benches include the block by cells. The block as Magic extracts it is copied beside
+# it for comparison runs. Each is copied under a temporary name and moved, so a failed
+# run leaves no file that looks current.
 $(LOGIC_BUILD)/ragexc_ctrl.spice: rtl/ragexc_ctrl.sv flow/run.sh flow/config.mk flow/constraint.sdc \
-                                  flow/timing.tcl flow/checks.tcl mk/logic.mk
+                                  flow/timing.tcl flow/checks.tcl flow/cdl_spice.awk \
+                                  flow/extract.tcl flow/ext_spice.awk mk/logic.mk
 	flow/run.sh $(LOGIC_BUILD)/flow
+	cp $(LOGIC_BUILD)/flow/ragexc_ctrl.ext.spice $(LOGIC_BUILD)/ragexc_ctrl.ext.spice.partial
+	@mv $(LOGIC_BUILD)/ragexc_ctrl.ext.spice.partial $(LOGIC_BUILD)/ragexc_ctrl.ext.spice
 	cp $(LOGIC_BUILD)/flow/ragexc_ctrl.spice $@.partial
 	@mv $@.partial $@

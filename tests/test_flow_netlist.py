@@ -48,3 +48,41 @@ def test_bad_input_fails(block, masters, phrase):
     run = convert(block, masters)
     assert run.returncode != 0
     assert phrase in run.stderr
+
+
+def convert_extracted(block):
+    return subprocess.run(
+        ["awk", "-v", f"ports={PORTS}", "-f", str(ROOT / "flow" / "ext_spice.awk"), str(CASES / block)],
+        capture_output=True, text=True, check=False)
+
+
+def test_extracted_block():
+    run = convert_extracted("flow_extracted.spice")
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert lines[0].startswith("* blk as extracted")
+    assert "(2 transistors, 3 capacitors)" in lines[0]
+    assert lines[1] == ".subckt blk OUT CLK VDD VSS"
+    assert lines[3] == ("X1 OUT x_dff_0/a_27_47# VDD VDD sky130_fd_pr__pfet_01v8_hvt "
+                        "ad=0.26 pd=2.52 as=0.3012 ps=2.66 w=1 l=0.15")
+    assert lines[4:] == ["C1 OUT CLK 0.01871f", "C2 VDD VSS 0.55189p", "C3 x_dff_0/a_27_47# VSS 0.64961f",
+                         ".ends blk"]
+
+
+@pytest.mark.parametrize(
+    "block, phrase",
+    [
+        ("flow_extracted_missing_port.spice", "port list without VSS"),
+        ("flow_extracted_unknown_model.spice", "device model sky130_fd_pr__pfet_01v8_lvt"),
+        ("flow_extracted_no_area.spice", "value as=0 of X1"),
+        ("flow_extracted_short_card.spice", "device card: X1"),
+        ("flow_extracted_stray_card.spice", "card: R0"),
+        ("flow_extracted_garbled_value.spice", "capacitor card: C1"),
+        ("empty.txt", "count of subcircuits 0"),
+        ("no_such_file.spice", "cannot open"),
+    ],
+)
+def test_bad_extraction_fails(block, phrase):
+    run = convert_extracted(block)
+    assert run.returncode != 0
+    assert phrase in run.stderr
