@@ -145,4 +145,4 @@ make crossings      # outside CI: the benches at the crossings of process, suppl
 | flow | flow/run.sh: the stock OpenROAD flow on ragexc_ctrl, timed one corner at a time at the kit's slow and fast views with a 5 % derate, and the routed block's checks (no corners) | setup_slack_ns, hold_slack_ns, route_violations |
 | core (signoff/core.toml) | the drawn output branch alone, extracted, from each mirror input to the 50 Ω load at mid-supply, quiescent | bw_mhz, the lower of the two halves |
 
-Every bench feeds the input through a Norton source of 1 MΩ and 2 pF, returns the load to a VMID source at VDD/2, drives every digital pin through 1 kΩ with 1 ns edges, and runs ngspice on one thread. The post scripts of thd, rout, transfer and loop are the package ragexc_measure, which has its own tests in tests/. The function, testmode, reset, idle and startup benches include the control logic as the routed block of sky130_fd_sc_hd cells (`make logic` takes rtl/ragexc_ctrl.sv through the stock OpenROAD flow and writes build/logic/ragexc_ctrl.spice, see doc/logic.md), and the function, testmode and reset benches integrate with gear and trtol=1, since ngspice's default step control resolved flip-flops wrongly at a clock edge (doc/notes). benches/blocks/ holds two unit benches run by hand while designing (the control logic alone, the test path alone); they are not part of the sign-off.
+Every bench feeds the input through a Norton source of 1 MΩ and 2 pF, returns the load to a VMID source at VDD/2, drives every digital pin through 1 kΩ with 1 ns edges, and runs ngspice on one thread. The post scripts of thd, rout, transfer and loop are the package ragexc_measure, which has its own tests in tests/. The function, testmode, reset, idle and startup benches include the control logic as the routed block of sky130_fd_sc_hd cells (`make logic` takes rtl/ragexc_ctrl.sv through the stock OpenROAD flow and writes build/logic/ragexc_ctrl.spice, see doc/logic.md) as Magic extracts it from the routed GDS, and the function, testmode and reset benches integrate with gear and trtol=1, since ngspice's default step control resolved flip-flops wrongly at a clock edge (doc/notes). benches/blocks/ holds two unit benches run by hand while designing (the control logic alone, the test path alone); they are not part of the sign-off.
