@@ -12,4 +12,4 @@ The R phase is now chosen only when EN_TEST is on and the synchronised TEST_I is
 
 A phase runs to its end once started. When TEST_I falls during an R phase, EN_TEST goes low two to three clocks later and the rest of that R phase reads R_ref with no current (the release at 45.02 us in the bench, where ATEST follows R down to VMID). The bench accepts this because the tester released the pin and PHASE still names R. A tester has to keep TEST_I high until the R phase it reads has ended.
 
-Every figure and event in this note is from the logic bench (benches/logic/logic.sp, no corners, RTL in Icarus around the placeholder model).
+Every figure and event in this note is from the logic bench (benches/logic/logic.sp, no corners, RTL in Icarus around a linear placeholder of the model, before the fitted model replaced it).

@@ -28,9 +28,9 @@ The reset test instantiates the block once for each of the 27 states of TEST_I, 
 | Figure | Value |
 |---|---|
 | failures | 0 of 44 checks |
-| normal_gain | 9.9781 A/A |
-| test_gain | 10.0018 A/A (4 readings) |
-| test_gain_error_pct | +0.24 % |
+| normal_gain | 9.9814 A/A |
+| test_gain | 9.9919 A/A (4 readings) |
+| test_gain_error_pct | +0.11 % |
 | x_outputs | 0 of 4401 cases |
 
-These are from `signoff sim signoff/ragexc.toml logic --samples 0` (logic bench, no corners, the placeholder model). The bench takes 5 to 8 s on one core. The placeholder is linear (10 A/A, 2 kohm input, 1 Mohm output, one pole at 1.7 MHz), so the gain figures only show that the reading works. The normal-mode gain is 0.2% low because the pad's 1 Mohm takes part of the input current through the 2 kohm input.
+These are from `signoff sim signoff/ragexc.toml logic --samples 0` (logic bench, no corners) with the fitted model, whose default parameters are the model bench's fit at tt. The bench takes 5 to 8 s on one core. The bench was first built around a linear placeholder of the model (10 A/A, 2 kohm input, 1 Mohm output, one pole at 1.7 MHz), on which it also reported no failure (test gain error +0.24 %). The normal-mode gain is about 0.2 % low because the pad's 1 Mohm takes part of the input current.
