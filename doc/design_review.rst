@@ -158,9 +158,12 @@ Second review
      - A polynomial model fitted over +-8 mA smooths the crossover bend, so the THD
        sweep on the model reads low at small amplitude.
      - Wrong published curve
-     - Not built yet. The model is to hold I4 and I2 as two branches with a class-AB
-       law, and to check its residual within +-1 mA of output on its own.
-     - listed in signoff/pending
+     - The model (model/ragexc.va) holds I4 and I2 as two branches of a translinear
+       class-AB split, each half with its own gain, crossover loss and compression. The
+       model bench fits it at each corner and prints its largest residual within +-1 mA
+       of output.
+     - model bench: rows model_thd, model_gain_p, model_gain_n and model_residual
+       (at most 5 uA)
    * - C6
      - Nothing fixes the voltage of the translinear bias branch, so XIN drifts with the
        mismatch of its two current sources.
@@ -259,17 +262,47 @@ below are from the CI run on commit b2b0eb1 (schematic).
      - The logic netlist is made by a hand-written Verilog reader, and the simulated
        logic is not the routed one.
      - Upkeep
-     - Open. The benches are to include the routed block's netlist from OpenROAD's
-       write_cdl once the logic goes through the flow, and the reader then goes.
-     - listed in signoff/pending (logic_flow)
+     - Closed. The logic goes through the stock OpenROAD flow (flow/run.sh), and the
+       benches include the routed block as Magic extracts it from the final GDS, with
+       junction areas and wiring capacitance, checked against write_cdl's netlist by
+       its transistor count. scripts/ctrl_netlist.py is gone.
+     - flow bench (rows logic_setup_slack, logic_hold_slack, logic_route); function,
+       testmode, reset, idle and startup on the extracted routed block
    * - F5
      - CI time rests on one transient: the testmode bench takes 542 s at its slowest
        corner.
      - CI time
-     - Not shortened. The whole CI run, with the core's configuration, the
-       mismatch rows and the extracted core, took 1548 s on 8 cores, of which the
-       models configuration's simulations took 1449 s, inside the 30 minutes. The
-       testmode bench is its longest single run (975 s at one corner, extracted, in a
-       whole run outside CI), and the first thing to shorten by clock count if CI
-       grows.
+     - The testmode bench now raises TEST_O and TEST_I together and reads the first R
+       phase and the S phase before it, 10 us of simulation in place of 19 us. At tt
+       the test gain error moved from -0.16 % to -0.22 % (the S reading about 1.9 us
+       after the test current is on, against 7.5 us before), and at ss_cold the bench
+       took 467 s with the routed block by cells (testmode, extracted core, ``signoff
+       sim``). The whole run's time with the extracted routed block is in the README.
      - CI's printed time, in the README
+
+Findings of the logic bench
+---------------------------
+
+The self-checking bench of the control logic (logic bench, RTL in Icarus around the
+model) found one fault in the sequencer as it had landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - TEST_I released so that its synchroniser falls just before the idle clock
+       after an S phase. The sequencer chose the R phase on EN_TEST alone, and the
+       input path left the test current at the same edge, so the whole R phase read
+       VMID while PHASE said R (logic bench: 2 failures).
+     - Wrong test reading
+     - The R phase is chosen only while the synchronised TEST_I is also high. A phase
+       still runs to its end, so a tester must hold TEST_I until the R phase it reads
+       has ended (datasheet, production test).
+     - logic bench, row logic_bench; planted fault input_skips_parked_step guards
+       the input path's order
