@@ -74,7 +74,7 @@ The test measures the gain through the P half of the output with the on-chip tes
 4. Raise TEST_I. The input moves one step every two clocks, break before make: the pad is parked at VMID, then disconnected, then the 0.4 mA test current is switched into XIN. The output now carries 4 mA into R_sense, and the test current flows through R_ref.
 5. ATEST alternates between S (PHASE low) and R (PHASE high). Each phase lasts 32 clocks (3.2 µs) with one idle clock between phases, during which ATEST is open. Read V_S = V(ATEST) - V(VMID) during the last microsecond of an S phase, and V_R during the second microsecond of the following R phase, when ATEST has settled on the tester's 10 pF.
 6. The test gain is G = 10 · V_S / V_R. R_sense is ten units of R_ref in parallel, so the ratio holds whatever the absolute value of the resistor. Both readings are near 0.2 V (table below).
-7. Release TEST_I, reconnect the pad load, and release TEST_O, or pull RST_N low, which returns the stage to normal mode at once.
+7. Release TEST_I after the R phase being read has ended, since a phase always runs to its end and an R phase without the test current reads VMID. Then reconnect the pad load and release TEST_O, or pull RST_N low, which returns the stage to normal mode at once.
 
 The test gain tracks the normal-mode gain within ±3 % (test_gain rows). To guarantee a normal-mode gain of 10 A/A ±5 %, a part passes when 9.785 ≤ G ≤ 10.185, that is 9.5 × 1.03 and 10.5 × 0.97.
 
