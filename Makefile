@@ -8,6 +8,7 @@ include mk/logic.mk
 include mk/crossings.mk
 include mk/layout.mk
 include mk/model.mk
+include mk/datasheet.mk
 
 .PHONY: all test function signoff results clean
 

@@ -11,6 +11,7 @@ folder, data file or value is an error: nothing is written from part of a run.
 
 import argparse
 import csv
+import json
 import math
 import re
 import sys
@@ -145,6 +146,15 @@ def device_area(path):
         elif "fet" in model:
             gates += float(sizes["w"]) * float(sizes["l"])
     return gates + resistors, caps
+
+
+def logic_die_area(report):
+    if not report.exists():
+        sys.exit(f"datasheet: {report} is missing (make logic writes it)")
+    try:
+        return float(json.loads(report.read_text())["finish__design__die__area"])
+    except (ValueError, KeyError, TypeError):
+        sys.exit(f"datasheet: {report} gives no die area")
 
 
 def area_table(sizes_path, logic_area):
@@ -303,7 +313,8 @@ def main():
     parser.add_argument("--run", type=Path, required=True, help="build/signoff folder of a whole run")
     parser.add_argument("--sizes", type=Path, default=Path("build/layout/cell_sizes.csv"),
                         help="drawn cells' sizes, from scripts/cell_size.py")
-    parser.add_argument("--logic-area", type=float, required=True, help="routed logic block's die area, um2")
+    parser.add_argument("--logic-report", type=Path, required=True,
+                        help="the flow's final report (6_report.json) of the routed logic")
     parser.add_argument("--source", default=None, help="how the run is named in the generated notes")
     options = parser.parse_args()
 
@@ -316,7 +327,7 @@ def main():
     text = options.datasheet.read_text()
     text = replace_block(text, "characteristics", characteristics_table(options.run, specs), source)
     text = replace_block(text, "test-levels", test_levels_table(options.run), source)
-    area_lines, _ = area_table(options.sizes, options.logic_area)
+    area_lines, _ = area_table(options.sizes, logic_die_area(options.logic_report))
     text = replace_block(text, "area", area_lines, "the drawn cells' GDS and the cells' schematics")
 
     folder = options.datasheet.parent
