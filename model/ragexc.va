@@ -1,4 +1,5 @@
-// ragexc behavioural model: class-AB split, two output halves, output conductance, one pole
+// ragexc behavioural model: class-AB split, two output halves with their gates' recovery,
+// output conductance, one pole
 // Default parameters: the model bench's fit at tt, 1.62 V, half_n and half_p extracted
 // (fit.json of `signoff sim signoff/ragexc.toml model --corner tt`).
 
@@ -8,7 +9,7 @@
 module ragexc_model(xin, out, vmid, vdd, vss);
   inout xin, out, vmid, vdd, vss;
   electrical xin, out, vmid, vdd, vss;
-  electrical lag_p, lag_n;
+  electrical gate_p, gate_n;
 
   // class-AB split and the two halves
   parameter real iq = 1.0894e-05 from (0:inf);
@@ -26,17 +27,29 @@ module ragexc_model(xin, out, vmid, vdd, vss);
   parameter real gds = 2.5718e-07;
   parameter real pole = 2.1722e+06 from (0:inf);
 
+  // crossover recovery: each half's mirror gate moves at most rate_p or rate_n (in
+  // e-folds of its current per second), so a half that has been idle through the other
+  // half's peak comes back late at the crossover
+  parameter real rate_p = 2.3501e+06 from (0:inf);
+  parameter real rate_n = 4.2775e+06 from (0:inf);
+  parameter real i_floor = 1e-9 from (0:inf);
+
+  // The gate nodes hold a logarithm, not a voltage: k_gate scales their equations to
+  // currents of the size that the simulator's tolerances expect.
+  parameter real k_gate = 1e-9 from (0:inf);
+
   // input node
   parameter real v_rest = 0.0016855;
   parameter real r_in = 211.71 from [0:inf);
   parameter real v_slope = 0.050376 from [0:inf);
 
-  parameter real r_lag = 1e3 from (0:inf);
 
-  real i_in, spread, i4, i2, i_p, i_n, c_lag;
+  real i_in, spread, i4, i2, i_p, i_n, quiet_p, quiet_n, tau, u_p, u_n;
 
   analog begin
-    c_lag = 1 / (2 * `M_PI * pole * r_lag);
+    tau = 1 / (2 * `M_PI * pole);
+    quiet_p = gain_p * (iq - sqrt(loss_p) * sqrt(iq)) / (1 + pow(iq / knee_p, order_p)) + offset;
+    quiet_n = gain_n * (iq - sqrt(loss_n) * sqrt(iq)) / (1 + pow(iq / knee_n, order_n));
 
     // input: XIN against VMID, current into XIN
     V(xin, vmid) <+ v_rest + r_in * I(xin, vmid) + v_slope * asinh(I(xin, vmid) / (2 * iq));
@@ -52,15 +65,16 @@ module ragexc_model(xin, out, vmid, vdd, vss);
     i_p = gain_p * (i4 - sqrt(loss_p) * sqrt(i4)) / (1 + pow(i4 / knee_p, order_p)) + offset;
     i_n = gain_n * (i2 - sqrt(loss_n) * sqrt(i2)) / (1 + pow(i2 / knee_n, order_n));
 
-    // dominant pole, one RC per half with the same time constant
-    I(lag_p, vss) <+ V(lag_p, vss) / r_lag - i_p;
-    I(lag_p, vss) <+ ddt(c_lag * V(lag_p, vss));
-    I(lag_n, vss) <+ V(lag_n, vss) / r_lag - i_n;
-    I(lag_n, vss) <+ ddt(c_lag * V(lag_n, vss));
+    // dominant pole and recovery: each half's gate as the log of its current, following
+    // its target with the time constant tau, and at most at its rate
+    u_p = V(gate_p, vss);
+    u_n = V(gate_n, vss);
+    I(gate_p, vss) <+ k_gate * (ddt(u_p) - rate_p * tanh((ln(max(i_p, i_floor) / quiet_p) - u_p) / (rate_p * tau)));
+    I(gate_n, vss) <+ k_gate * (ddt(u_n) - rate_n * tanh((ln(max(i_n, i_floor) / quiet_n) - u_n) / (rate_n * tau)));
 
     // P half sources from VDD, N half sinks to VSS
-    I(vdd, out) <+ V(lag_p, vss) / r_lag;
-    I(out, vss) <+ V(lag_n, vss) / r_lag;
+    I(vdd, out) <+ quiet_p * exp(u_p);
+    I(out, vss) <+ quiet_n * exp(u_n);
     I(out, vmid) <+ gds * V(out, vmid);
   end
 endmodule

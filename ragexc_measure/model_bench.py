@@ -7,6 +7,7 @@ project's root, with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VD
 import os
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 from string import Template
 
@@ -20,6 +21,14 @@ F0 = 10e3
 PERIODS = 2
 HARMONICS = 10
 RAMP_START = 272e-6
+
+# The row's sine, and the one that the crossover recovery is fitted on: half the
+# amplitude at twice the frequency, so the crossings are as steep, one settling period
+# and one captured. The row's own crossings stay out of the fit.
+THD_RUN = {"amplitude": "0.8m", "frequency": "10k", "step": "50n", "stop": "300u"}
+RECOVERY_RUNS = (
+    ("recovery.txt", 20e3, {"amplitude": "0.4m", "frequency": "20k", "step": "25n", "stop": "100u"}),
+)
 
 # ngspice reads these from the run folder; the kit's models need the HSPICE mode
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -79,8 +88,11 @@ def thd_of(path):
 
 
 def transistor_records(folder, fields):
-    for deck in ("transfer.sp", "rout.sp", "ac.sp", "thd.sp"):
+    for deck in ("transfer.sp", "rout.sp", "ac.sp"):
         run_deck(deck, folder, **fields)
+    run_deck("thd.sp", folder, record="thd.txt", **THD_RUN, **fields)
+    for record, _, run in RECOVERY_RUNS:
+        run_deck("thd.sp", folder, record=record, **run, **fields)
 
     transfer = wrdata.read(str(folder / "transfer.txt"))
     keep = ramp_part(transfer)
@@ -118,16 +130,35 @@ def main():
     # transistors, then the fit
     transfer, rout, ac = transistor_records(folder, fields)
     model = model_fit.fit(transfer, rout, ac)
-    model.save(folder / "fit.json")
+    osdi = folder / "ragexc.osdi"
+    compile_model(osdi)
     card = folder / "ragexc_fit.inc"
+    model_fields = {"root": fields["root"], "vdd": f"{vdd:g}", "card": str(card), "osdi": str(osdi)}
+
+    # crossover recovery, from the transistors' own run
+    runs = []
+    for record, frequency, _ in RECOVERY_RUNS:
+        measured = wrdata.read(str(folder / record))
+        captured = measured.column("time") >= 1 / frequency
+        runs.append((measured.column("time")[captured], measured.column("i(vload)")[captured], frequency))
+
+    def simulate(rate_p, rate_n):
+        card.write_text(replace(model, rate_p=rate_p, rate_n=rate_n).card())
+        outputs = []
+        for (record, _, run), (time, _, _) in zip(RECOVERY_RUNS, runs):
+            run_deck("model_thd.sp", folder, record="model_" + record, **run, **model_fields)
+            simulated = wrdata.read(str(folder / ("model_" + record)))
+            outputs.append(np.interp(time, simulated.column("time"), simulated.column("i(vload)")))
+        return outputs
+
+    rate_p, rate_n = model_fit.fit_recovery(simulate, runs)
+    model = replace(model, rate_p=rate_p, rate_n=rate_n)
+    model.save(folder / "fit.json")
     card.write_text(model.card())
 
     # the model on the same input
-    osdi = folder / "ragexc.osdi"
-    compile_model(osdi)
-    model_fields = {"root": fields["root"], "vdd": f"{vdd:g}", "card": str(card), "osdi": str(osdi)}
     run_deck("model_transfer.sp", folder, **model_fields)
-    run_deck("model_thd.sp", folder, amplitude="0.8m", record="model_thd.txt", **model_fields)
+    run_deck("model_thd.sp", folder, record="model_thd.txt", **THD_RUN, **model_fields)
 
     swept = wrdata.read(str(folder / "model_transfer.txt"))
     keep = ramp_part(swept)
@@ -150,6 +181,8 @@ def main():
         ("knee_p_ma", model.knee_p * 1e3, ".4f"),
         ("knee_n_ma", model.knee_n * 1e3, ".4f"),
         ("gds_us", model.gds * 1e6, ".5f"),
+        ("rate_p_per_us", model.rate_p / 1e6, ".4g"),
+        ("rate_n_per_us", model.rate_n / 1e6, ".4g"),
         ("pole_mhz", model.pole / 1e6, ".4f"),
         ("xin_rest_mv", model.v_rest * 1e3, ".4f"),
     ]

@@ -4,9 +4,12 @@ import json
 from dataclasses import asdict, dataclass, fields
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize_scalar
 
 from . import MeasureError
+
+# the gates' rates (e-folds of current per second) are searched in decades between these
+RECOVERY_DECADES = (5.0, 10.0)
 
 # Norton source resistance of every bench; its current is taken off the input
 NORTON_OHM = 1e6
@@ -38,6 +41,8 @@ class Model:
     v_rest: float
     r_in: float
     v_slope: float
+    rate_p: float = 1e12
+    rate_n: float = 1e12
 
     def split(self, current_in):
         spread = np.sqrt(current_in**2 + 4 * self.iq**2)
@@ -245,3 +250,64 @@ def residual(current_in, model_out, transistor_in, transistor_out, window=1e-3):
         raise MeasureError("residual: the model's sweep does not cover the window")
     model = np.interp(wanted, current_in[order], np.asarray(model_out)[order])
     return np.max(np.abs(model - transistor_out[inside]))
+
+
+def crossing_windows(time, frequency, width=0.06):
+    """Masks of the rising and the falling zero crossing of a sine input that starts at
+    zero phase, each +-width of a period wide. The P half takes over at the rising one
+    and the N half at the falling one."""
+    phase = (np.asarray(time, float) * frequency) % 1.0
+    rising = (phase < width) | (phase > 1 - width)
+    falling = np.abs(phase - 0.5) < width
+    return rising, falling
+
+
+def fit_recovery(simulate, runs, rounds=2):
+    """rate_p and rate_n of the model that best follow the transistors through the crossings.
+
+    runs is a list of (time, transistor_out, frequency), one for each transistor record
+    of a sine input, and simulate(rate_p, rate_n) runs the model on the same inputs and
+    returns its output currents on those time points, in the same order. The rms error
+    over the crossings of every run is minimised in log10 of each rate over
+    RECOVERY_DECADES, one rate at a time, for the given rounds. A rate at the top of the
+    range means that the half shows no recovery to fit.
+    """
+    if not runs:
+        raise MeasureError("recovery: no transistor record")
+    targets, windows = [], []
+    for time, transistor_out, frequency in runs:
+        time = np.asarray(time, float)
+        transistor_out = np.asarray(transistor_out, float)
+        checked("recovery", time, transistor_out)
+        rising, falling = crossing_windows(time, frequency)
+        if np.count_nonzero(rising) < 20 or np.count_nonzero(falling) < 20:
+            raise MeasureError("recovery: fewer than 20 points at a crossing")
+        targets.append(transistor_out)
+        windows.append(rising | falling)
+
+    decades = {"rate_p": RECOVERY_DECADES[1], "rate_n": RECOVERY_DECADES[1]}
+
+    def error(name, decade):
+        trial = dict(decades, **{name: decade})
+        outputs = simulate(10 ** trial["rate_p"], 10 ** trial["rate_n"])
+        if len(outputs) != len(targets):
+            raise MeasureError("recovery: the model gave another number of records")
+        squares, count = 0.0, 0
+        for model_out, target, window in zip(outputs, targets, windows):
+            model_out = np.asarray(model_out, float)
+            if model_out.shape != target.shape or not np.all(np.isfinite(model_out)):
+                raise MeasureError("recovery: the model's record does not match the transistors'")
+            squares += float(np.sum((model_out[window] - target[window]) ** 2))
+            count += int(np.count_nonzero(window))
+        return np.sqrt(squares / count)
+
+    for _ in range(rounds):
+        for name in ("rate_n", "rate_p"):
+            result = minimize_scalar(
+                lambda decade: error(name, decade),
+                bounds=RECOVERY_DECADES, method="bounded", options={"xatol": 0.02},
+            )
+            if not np.isfinite(result.fun):
+                raise MeasureError(f"recovery: the search for {name} failed")
+            decades[name] = result.x
+    return 10 ** decades["rate_p"], 10 ** decades["rate_n"]

@@ -35,6 +35,7 @@ def sweep(fit_dir, osdi, work):
             model_bench.run_deck(
                 "model_thd.sp", folder, root=str(root), vdd=f"{VDD:g}", card=str(card.resolve()),
                 osdi=str(osdi.resolve()), amplitude=f"{amplitude / 10:g}m", record=record,
+                **{key: value for key, value in model_bench.THD_RUN.items() if key != "amplitude"},
             )
             table[corner].append(model_bench.thd_of(folder / record).thd_db)
     return table

@@ -174,7 +174,7 @@ def test_card_names_the_models_parameters():
     given = set(re.findall(r"(\w+)=", card))
     assert given == {field.name for field in fields(model_fit.Model)}
     assert given <= declared
-    assert declared - given == {"r_lag"}
+    assert declared - given == {"i_floor", "k_gate"}
 
 
 def test_compiled_model_follows_its_equations(tmp_path):
@@ -194,8 +194,54 @@ def test_compiled_model_follows_its_equations(tmp_path):
     subprocess.run(["ngspice", "-b", "dc.sp"], cwd=tmp_path, check=True, capture_output=True)
     rows = np.loadtxt(tmp_path / "dc.txt", skiprows=1)
     current_in, current_out, v_xin, supply = rows.T
-    assert np.max(np.abs(current_out - KNOWN.output(current_in))) < 1e-9
+    # each half's gate is a node that ngspice solves to its relative tolerance (1e-3)
+    expected = KNOWN.output(current_in)
+    assert np.all(np.abs(current_out - expected) <= 1e-3 * np.abs(expected) + 1e-9)
     spread = np.arcsinh(current_in / (2 * KNOWN.iq))
-    assert np.max(np.abs(v_xin - (KNOWN.v_rest + KNOWN.r_in * current_in + KNOWN.v_slope * spread))) < 1e-6
+    expected_xin = KNOWN.v_rest + KNOWN.r_in * current_in + KNOWN.v_slope * spread
+    assert np.all(np.abs(v_xin - expected_xin) <= 1e-3 * np.abs(expected_xin) + 1e-6)
     # the P half draws from VDD: about gain_p * 0.8 mA at the positive end
-    assert -supply[-1] == pytest.approx(KNOWN.halves(0.8e-3)[0], rel=1e-6)
+    assert -supply[-1] == pytest.approx(KNOWN.halves(0.8e-3)[0], rel=1e-3)
+
+
+def test_crossing_windows_follow_the_sine():
+    time = np.array([0.0, 2e-6, 48e-6, 50e-6, 52e-6, 25e-6, 75e-6, 99e-6])
+    rising, falling = model_fit.crossing_windows(time, 10e3)
+    assert list(rising) == [True, True, False, False, False, False, False, True]
+    assert list(falling) == [False, False, True, True, True, False, False, False]
+
+
+def recovery_case(rate_p, rate_n):
+    """A made-up model whose error at each crossing grows with the distance of that
+    half's rate from its answer (in decades)."""
+    frequency = 20e3
+    time = np.linspace(50e-6, 100e-6, 2001)
+    transistors = 4e-3 * np.sin(2 * np.pi * frequency * time)
+    rising, falling = model_fit.crossing_windows(time, frequency)
+
+    def simulate(p, n):
+        return [transistors + 1e-4 * (np.log10(p) - np.log10(rate_p)) * rising
+                + 3e-4 * (np.log10(n) - np.log10(rate_n)) * falling]
+
+    return simulate, [(time, transistors, frequency)]
+
+
+@pytest.mark.parametrize("rate_p, rate_n", [(2e6, 4e7), (4e7, 2e6)])
+def test_recovery_rates_come_back(rate_p, rate_n):
+    simulate, runs = recovery_case(rate_p, rate_n)
+    found_p, found_n = model_fit.fit_recovery(simulate, runs)
+    assert np.log10(found_p) == pytest.approx(np.log10(rate_p), abs=0.05)
+    assert np.log10(found_n) == pytest.approx(np.log10(rate_n), abs=0.05)
+
+
+def test_recovery_fails_on_bad_records():
+    simulate, runs = recovery_case(2e6, 4e6)
+    with pytest.raises(MeasureError, match="no transistor record"):
+        model_fit.fit_recovery(simulate, [])
+    with pytest.raises(MeasureError, match="does not match"):
+        model_fit.fit_recovery(lambda p, n: [simulate(p, n)[0][:-5]], runs)
+    time, transistors, frequency = runs[0]
+    garbled = transistors.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        model_fit.fit_recovery(simulate, [(time, garbled, frequency)])

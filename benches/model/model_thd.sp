@@ -1,4 +1,4 @@
-ragexc model bench: the fitted model, 10 kHz sine into 50 ohm
+ragexc model bench: the fitted model, sine into 50 ohm
 .param vdd=${vdd}
 Vdd vdd 0 {vdd}
 Vmid vmid 0 {vdd/2}
@@ -6,7 +6,7 @@ Vmid vmid 0 {vdd/2}
 .include ${root}/benches/include/load.inc
 .include ${card}
 Ndut in out vmid vdd 0 ragexc_fit
-Iin 0 in dc 0 sin(0 ${amplitude} 10k)
+Iin 0 in dc 0 sin(0 ${amplitude} ${frequency})
 
 .control
 pre_osdi ${osdi}
@@ -15,8 +15,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* one settling period and two captured, 2000 points a period
-tran 50n 300u 0 50n
+* one settling period and the captured ones, 2000 points a period
+tran ${step} ${stop} 0 ${step}
 wrdata ${record} i(vload)
 .endc
 .end

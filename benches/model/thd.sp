@@ -1,4 +1,4 @@
-ragexc model bench: 10 kHz sine at 8 mA peak into 50 ohm, transistors
+ragexc model bench: sine into 50 ohm, transistors
 .include ${header}
 .include ${netlist}
 .include ${root}/cells/ragexc_core.spice
@@ -6,7 +6,7 @@ ragexc model bench: 10 kHz sine at 8 mA peak into 50 ohm, transistors
 .include ${root}/benches/include/core_normal.inc
 .include ${root}/benches/include/norton.inc
 .include ${root}/benches/include/load.inc
-Iin 0 in dc 0 sin(0 0.8m 10k)
+Iin 0 in dc 0 sin(0 ${amplitude} ${frequency})
 
 .control
 set num_threads=1
@@ -14,8 +14,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* one settling period and two captured, 2000 points a period
-tran 50n 300u 0 50n
-wrdata thd.txt i(vload)
+* one settling period and the captured ones, 2000 points a period
+tran ${step} ${stop} 0 ${step}
+wrdata ${record} i(vload)
 .endc
 .end
