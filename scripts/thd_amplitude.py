@@ -18,12 +18,27 @@ AMPLITUDES = (0.1, 0.2, 0.3, 0.5, 0.7, 1, 1.5, 2, 3, 4, 5, 6, 7, 8)
 COLOURS = ((0, 0, 0), (31, 119, 180), (214, 39, 40), (44, 160, 44), (148, 103, 189))
 
 
+def run_folder(fit_dir, corner):
+    return fit_dir / "spec" / "model" / f"{corner}_vdd_{VDD:g}"
+
+
+def bench_errors(fit_dir):
+    """thd_error_db that the model bench printed at each corner."""
+    errors = {}
+    for corner in CORNERS:
+        log = run_folder(fit_dir, corner) / "command.log"
+        found = [line.split("=")[1] for line in log.read_text().splitlines() if line.startswith("thd_error_db = ")]
+        if len(found) != 1:
+            raise MeasureError(f"{log}: no single thd_error_db line")
+        errors[corner] = float(found[0])
+    return errors
+
+
 def sweep(fit_dir, osdi, work):
     root = Path.cwd()
     table = {}
     for corner in CORNERS:
-        fit_file = fit_dir / "spec" / "model" / f"{corner}_vdd_{VDD:g}" / "fit.json"
-        model = model_fit.load(fit_file)
+        model = model_fit.load(run_folder(fit_dir, corner) / "fit.json")
         folder = work / corner
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(model_bench.SPICEINIT)
@@ -40,7 +55,7 @@ def sweep(fit_dir, osdi, work):
     return table
 
 
-def write_record(path, table, command, commit, picture):
+def write_record(path, table, errors, command, commit, picture):
     lines = [
         "# THD against amplitude",
         "",
@@ -49,8 +64,11 @@ def write_record(path, table, command, commit, picture):
         "The figures are the behavioural model's (model/ragexc.va), fitted by the model bench on the "
         "extracted core (half_n and half_p extracted, the other blocks as schematics) at each corner, "
         f"at {VDD:g} V. Each point is a 10 kHz sine from the Norton source (1 Mohm and 2 pF) into "
-        "50 ohm to mid-supply, one settling period and two captured, harmonics 2 to 10. The model "
-        "bench's own comparison with the transistors at 8 mA is its thd_error_db figure.",
+        "50 ohm to mid-supply, one settling period and two captured, harmonics 2 to 10.",
+        "",
+        "The last row is the model bench's thd_error_db in the same runs, the model's THD minus the "
+        "transistors' at 8 mA. Where it lies outside +-3 dB the model misses what the transistors do "
+        "at that corner, and its curve there reads low.",
         "",
         "| Output (mA peak) | " + " | ".join(CORNERS) + " |",
         "|---|" + "---|" * len(CORNERS),
@@ -58,6 +76,7 @@ def write_record(path, table, command, commit, picture):
     for index, amplitude in enumerate(AMPLITUDES):
         cells = " | ".join(f"{table[corner][index]:.2f}" for corner in CORNERS)
         lines.append(f"| {amplitude:g} | {cells} |")
+    lines.append("| model - transistors at 8 mA | " + " | ".join(f"{errors[corner]:.2f}" for corner in CORNERS) + " |")
     lines += ["", "THD in dB.", "", f"![THD against amplitude]({picture})", ""]
     path.write_text("\n".join(lines))
 
@@ -112,12 +131,13 @@ def main():
     parser.add_argument("--commit", required=True)
     options = parser.parse_args()
     try:
+        errors = bench_errors(options.fits)
         table = sweep(options.fits, options.osdi, options.work)
     except MeasureError as error:
         print(f"thd_amplitude: error: {error}", file=sys.stderr)
         return 1
     draw(options.picture, table)
-    write_record(options.record, table, options.command, options.commit, options.picture.name)
+    write_record(options.record, table, errors, options.command, options.commit, options.picture.name)
     return 0
 
 
