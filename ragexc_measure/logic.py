@@ -25,6 +25,9 @@ SYNC_CLOCKS = 2
 INPUT_WALK_CLOCKS = 10
 ATEST_MATCH_V = 1e-3
 
+# ATEST's tap (2 kohm) into the tester's 10 pF
+TAP_TIME_CONSTANT = 20e-9
+
 
 @dataclass
 class Report:
@@ -68,6 +71,17 @@ def runs(flags, kind):
     if start is not None:
         found.append(Run(kind, start, len(flags) - 1))
     return found
+
+
+def through_tap(time, values, start):
+    """values through a first-order low-pass of the tap's time constant, from start."""
+    seen = np.empty(len(values))
+    level = start
+    for index, value in enumerate(values):
+        if index:
+            level += (value - level) * (1 - np.exp(-(time[index] - time[index - 1]) / TAP_TIME_CONSTANT))
+        seen[index] = level
+    return seen
 
 
 def mean_over(time, values, start, stop):
@@ -217,9 +231,13 @@ def check(record, pad_current, normal_window, phase_clocks=32, ratio=10.0, toler
         if run.last - run.first < settle_clocks:
             continue
         named = "r" if sample["phase"][run.first + settle_clocks] else "s"
-        window = (time > sample_times[run.first + settle_clocks]) & (time < sample_times[run.last])
-        # the median, because ATEST lags a moving node by the tap's time constant
-        error = np.median(np.abs(wave["atest"][window] - wave[named][window]))
+        # ATEST is compared with the named node as seen through the tap, at the clocked
+        # samples, because it lags a moving node by the tap's time constant and ngspice's
+        # own time points crowd where the nodes move
+        window = (time >= sample_times[run.first + settle_clocks]) & (time <= sample_times[run.last])
+        seen = through_tap(time[window], wave[named][window], wave["atest"][window][0])
+        moments = sample_times[run.first + settle_clocks:run.last + 1]
+        error = np.median(np.abs(np.interp(moments, time, wave["atest"]) - np.interp(moments, time[window], seen)))
         if error > ATEST_MATCH_V:
             mismatch.append(f"{run.kind} phase at {sample_times[run.first] * 1e6:.3f} us "
                             f"off {named.upper()} by {error * 1e3:.1f} mV")

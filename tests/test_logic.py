@@ -1,6 +1,8 @@
 import numpy as np
 import pytest
 
+from ragexc_measure import logic as logic_module
+
 VDD = 1.8
 PERIOD = 100e-9
 STOP = 88e-6
@@ -182,3 +184,11 @@ def test_missing_column_fails(clean, tmp_path, measure):
 
 def test_missing_file_fails(tmp_path, measure):
     logic(measure, tmp_path / "absent.txt").assert_failed("file not found")
+
+
+def test_tap_low_pass_follows_a_step():
+    time = np.linspace(0, 100e-9, 1001)
+    seen = logic_module.through_tap(time, np.ones_like(time), 0.0)
+    assert seen[0] == 0.0
+    assert np.interp(20e-9, time, seen) == pytest.approx(1 - np.exp(-1), rel=1e-3)
+    assert seen[-1] == pytest.approx(1 - np.exp(-5), rel=1e-3)
