@@ -195,7 +195,8 @@ are not kept; planted faults with their own entries come with the fault list.
   +-20 mV (-34 to 122 mV).
 - C3 was not simulated in its failing form (a cascode gate fixed for the peak
   current); only the fixed circuit is covered, by the c3 rows and rout.
-- C5 waits for the model.
+- C5 was not simulated in its failing form (one polynomial over +-8 mA); the model's
+  residual row covers the built form.
 
 Review of the first cut
 -----------------------

@@ -106,8 +106,8 @@ Each is a patch that signoff applies to a copy of the project, whose first lines
 |---|---|---|---|
 | the translinear follower M2's body on VSS instead of XIN | tests/faults/follower_body_on_vss.patch | signoff/ragexc.toml | row c6_xin_rest |
 | two fingers of each mirror input (M13, M11) drawn with their drains on OUT, from an off-by-one in the column loop | tests/faults/mirror_input_finger_on_out.patch | signoff/core.toml (after `make layout`) | LVS |
-
-The model's circuit fault and the logic's fault come with those parts (signoff/pending).
+| one of the ten fingers of the nfet turnaround's output device MNL dropped (W = 72 instead of 80) | tests/faults/turnaround_n_finger_dropped.patch | signoff/ragexc.toml | row model_gain_p (the model bench's fitted gain of the P half) |
+| the input path stepping from pad-and-parked straight to the test current, so EN_IN and EN_TEST overlap | tests/faults/input_skips_parked_step.patch | signoff/ragexc.toml | row logic_bench |
 
 ## Getting started
 
@@ -141,6 +141,7 @@ make crossings      # outside CI: the benches at the crossings of process, suppl
 | testmode | whole IP with the logic clocked at 10 MHz, normal mode then TEST_O and TEST_I together, ATEST read in the first R phase and the S phase before it, pad source kept on, 10 us | test_gain_error_pct, V(OUT) and XP - OUT in test mode, IN's least distance to a rail |
 | reset | whole IP with the logic, RST_N from test mode with the pad source still on, the tester's 50 Ω load taken off and put back | IN's least distance to a rail, the output current's return after reset |
 | testgain | the testmode bench's measurement with the enables held by the bench in each state, no logic or clock, so 40 mismatch seeds take seconds | test_gain_error_pct |
+| model | at each corner: the core's DC transfer, output conductance, AC response and a 4 mA, 20 kHz sine on the transistors, the fit of model/ragexc.va from them, then THD at 8 mA, 10 kHz, 1.62 V on both (doc/thd_amplitude.md) | thd_error_db, the fitted gains and gates' rates, the model's residual within ±1 mA of output |
 | logic | rtl/ragexc_ctrl.sv in Icarus through ngspice's d_cosim around the Verilog-A model, with the test path as switch and resistor models, every sequence of the test procedure checked; and a reset test in Icarus from every input state (no corners) | failures, x_outputs |
 | flow | flow/run.sh: the stock OpenROAD flow on ragexc_ctrl, timed one corner at a time at the kit's slow and fast views with a 5 % derate, and the routed block's checks (no corners) | setup_slack_ns, hold_slack_ns, route_violations |
 | core (signoff/core.toml) | the drawn output branch alone, extracted, from each mirror input to the 50 Ω load at mid-supply, quiescent | bw_mhz, the lower of the two halves |

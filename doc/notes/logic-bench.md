@@ -17,7 +17,7 @@ Each check counts once however often it is broken (the gain once for each readin
 | Reset | every output at its normal-mode level while RST_N is low |
 | Input switches | EN_IN and EN_TEST never together, EN_IN or PARK_IN always on, only the four codes of the chain and one output a step, the first two also on the analog levels (10% and 90% of the supply), pad and test current never both into XIN, and IN inside the rails |
 | ATEST phases | SEL_S and SEL_R never together (clocked and analog), every whole phase exactly 32 clocks, an idle clock between phases, taps only with tg_sense fully on, an R phase only with the test current on, S and R in turn while the test current is on |
-| PHASE | high in every R phase and its idle clock and nowhere else, low in S phases, and ATEST within 1 mV (median over the phase) of the node that PHASE names |
+| PHASE | high in every R phase and its idle clock and nowhere else, low in S phases, and ATEST within 1 mV (median over the phase's clocks) of the node that PHASE names, as seen through the tap's 20 ns |
 | Pins | each pin released in an S phase, an R phase and an idle clock, both orders of raising, tg_sense and an S phase within 6 clocks of TEST_O, no phase started after TEST_O falls, the input path at the test current or the pad within 10 clocks of TEST_I |
 | Gain | 10 V(S)/V(R) from ATEST, both relative to VMID, in every pair of S and R phases with the test current on, against the normal-mode gain i(OUT)/0.4 mA of the same run, within 3% |
 
