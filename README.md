@@ -111,7 +111,7 @@ Each is a patch that signoff applies to a copy of the project, whose first lines
 
 ## Getting started
 
-The project needs the sign-off command `signoff` on PATH, ngspice, Yosys, OpenROAD with the stock flow (ORFS) under $FLOW_HOME, Magic, Netgen, KLayout, Icarus Verilog, OpenVAF, the SKY130 kit under $PDK_ROOT, and Python 3 with numpy, scipy and pytest (`.ci/run` installs the Python packages and checks for the rest). `make datasheet` also needs matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the pending list, signoff/pending, which CI prints.
+The project needs the sign-off command `signoff` on PATH, ngspice, Yosys, OpenROAD with the stock flow (ORFS) under $FLOW_HOME, Magic, Netgen, KLayout, Icarus Verilog, OpenVAF, the SKY130 kit under $PDK_ROOT, and Python 3 with numpy, scipy and pytest (`.ci/run` installs the Python packages and checks for the rest). `make datasheet` and `make thd-amplitude` also need matplotlib (which brings Pillow). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the pending list, signoff/pending, which CI prints.
 
 ```
 make function       # main job: the whole IP with its logic, function bench at tt
