@@ -14,6 +14,8 @@ the middle for a window), that corner, the netlist kind and the bench deck
 that made it. A row with no value in VALUES_CSV is an error: a table that
 leaves rows out is never written.
 
+The model, logic and flow benches are named by what they simulate: the model
+fitted on the transistors, the RTL around the model, and the routed logic block.
 The netlist column of values.csv reads "schematic" for every run of a
 configuration of kind models, even where [[cell]] entries give cells a layout
 and those cells are simulated as extracted. The table names such runs by the
@@ -117,7 +119,13 @@ def table_rows(config_path, values_path):
             missing.append(name)
             continue
         number, where, netlist = worst(spec, row_values)
-        if drawn and netlist == "schematic":
+        if bench == "model":
+            netlist = "model, fitted on " + ", ".join(drawn) + " extracted; rest schematic"
+        elif bench == "logic":
+            netlist = "RTL in Icarus around the model"
+        elif bench == "flow":
+            netlist = "routed logic block"
+        elif drawn and netlist == "schematic":
             netlist = ", ".join(drawn) + " extracted; rest schematic"
         elif drawn and netlist == "layout":
             netlist = ", ".join(drawn) + " extracted"
