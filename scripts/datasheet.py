@@ -23,6 +23,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from ragexc_measure import wrdata  # noqa: E402
+import results_table  # noqa: E402
 from results_table import load_rows  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -55,15 +56,8 @@ CHARACTERISTICS = [
 def read_values(path):
     if not path.exists():
         sys.exit(f"datasheet: {path} is missing; run the whole sign-off first")
-    values = {}
-    with path.open(newline="") as handle:
-        for record in csv.DictReader(handle):
-            try:
-                number = float(record["value"])
-            except (TypeError, ValueError):
-                sys.exit(f"datasheet: row {record.get('row')} at {record.get('where')} has no number")
-            values.setdefault(record["row"], []).append((record["where"], number))
-    return values
+    table = results_table.read_values(path, "datasheet")
+    return {row: [(where, number) for number, where, _ in items] for row, items in table.items()}
 
 
 def corner_of(where):

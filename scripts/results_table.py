@@ -62,6 +62,19 @@ def pending_rows(path, config_name):
     return rows
 
 
+def read_values(values_path, program):
+    """Row name to a list of (value, where, netlist) from signoff's values.csv."""
+    values = {}
+    with values_path.open(newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                number = float(record["value"])
+            except (TypeError, ValueError):
+                sys.exit(f"{program}: row {record.get('row')} at {record.get('where')} has no number")
+            values.setdefault(record["row"], []).append((number, record["where"], record["netlist"]))
+    return values
+
+
 def limit_text(spec):
     unit = spec.get("unit", "")
     if "min" in spec and "max" in spec:
@@ -95,14 +108,7 @@ def table_rows(config_path, values_path):
     specs, decks, drawn = load_rows(config_path)
     pending = pending_rows(PENDING, config_path.stem)
 
-    values = {}
-    with values_path.open(newline="") as handle:
-        for record in csv.DictReader(handle):
-            try:
-                number = float(record["value"])
-            except (TypeError, ValueError):
-                sys.exit(f"results_table: row {record.get('row')} at {record.get('where')} has no number")
-            values.setdefault(record["row"], []).append((number, record["where"], record["netlist"]))
+    values = read_values(values_path, "results_table")
 
     lines = []
     missing = []
