@@ -29,7 +29,7 @@ Vclk clk_s 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 
 .control
 set num_threads=1
-tran 2n 10u 0 5n
+tran 2n 8.8u 0 5n
 
 * normal mode, the same +0.4 mA input into the load
 meas tran iout_normal avg i(vload) from=1.5u to=2.5u
@@ -39,8 +39,8 @@ let normal_gain = iout_normal/0.4m
 meas tran phase_r_start when v(phase)=0.9 rise=1 td=4u
 let s_from = phase_r_start - 1.2u
 let s_to = phase_r_start - 0.2u
-let r_from = phase_r_start + 2u
-let r_to = phase_r_start + 3u
+let r_from = phase_r_start + 1u
+let r_to = phase_r_start + 2u
 let reading = v(atest) - v(vmid)
 meas tran reading_s avg reading from=$&s_from to=$&s_to
 meas tran reading_r avg reading from=$&r_from to=$&r_to

@@ -264,21 +264,23 @@ below are from the CI run on commit b2b0eb1 (schematic).
        logic is not the routed one.
      - Upkeep
      - Closed. The logic goes through the stock OpenROAD flow (flow/run.sh), and the
-       benches include the routed block as Magic extracts it from the final GDS, with
-       junction areas and wiring capacitance, checked against write_cdl's netlist by
-       its transistor count. scripts/ctrl_netlist.py is gone.
+       benches include the routed block from OpenROAD's write_cdl with the kit's cells
+       as masters. scripts/ctrl_netlist.py is gone. Magic's extraction of the routed
+       GDS (junction areas and wiring) is checked against it by transistor count and
+       gave the same figures at tt, but makes every transient 1.3 to 1.5 times longer,
+       so it is not what the benches simulate (signoff/pending, logic_cell_junctions).
      - flow bench (rows logic_setup_slack, logic_hold_slack, logic_route); function,
-       testmode, reset, idle and startup on the extracted routed block
+       testmode, reset, idle and startup on the routed block
    * - F5
      - CI time rests on one transient: the testmode bench takes 542 s at its slowest
        corner.
      - CI time
      - The testmode bench now raises TEST_O and TEST_I together and reads the first R
-       phase and the S phase before it, 10 us of simulation in place of 19 us. At tt
-       the test gain error moved from -0.16 % to -0.22 % (the S reading about 1.9 us
-       after the test current is on, against 7.5 us before), and at ss_cold the bench
-       took 467 s with the routed block by cells (testmode, extracted core, ``signoff
-       sim``). The whole run's time with the extracted routed block is in the README.
+       phase and the S phase before it, 8.8 us of simulation in place of 19 us, and the
+       reset bench runs 5.5 us in place of 7 us. At tt the test gain error moved from
+       -0.16 % to -0.22 % (the S reading about 1.9 us after the test current is on,
+       against 7.5 us before). A CI run with the logic extracted in every bench took
+       2620 s, past the 30 minutes, so the benches keep the logic by cells.
      - CI's printed time, in the README
 
 Findings of the logic bench

@@ -138,7 +138,7 @@ make crossings      # outside CI: the benches at the crossings of process, suppl
 | loop | blocks wired with Tian probes at both mirror gates and both assist outputs, -8 to +8 mA in 1 mA steps and four forced quiescent points | pm_a_deg, pm_b_deg, and the output current or forced OUT offset of each one's worst point |
 | idle | whole IP, transient, supply current averaged (IREF included) | iq_ua |
 | startup | whole IP, supply ramped over 10 us, M14 and M12 (read through copies of their output units driven from the mirror gates and OUT) timed into a 1 % band of a separate operating point | settle_us, M14's and M12's quiescent currents |
-| testmode | whole IP with the logic clocked at 10 MHz, normal mode then TEST_O and TEST_I together, ATEST read in the first R phase and the S phase before it, pad source kept on, 10 us | test_gain_error_pct, V(OUT) and XP - OUT in test mode, IN's least distance to a rail |
+| testmode | whole IP with the logic clocked at 10 MHz, normal mode then TEST_O and TEST_I together, ATEST read in the first R phase and the S phase before it, pad source kept on, 8.8 us | test_gain_error_pct, V(OUT) and XP - OUT in test mode, IN's least distance to a rail |
 | reset | whole IP with the logic, RST_N from test mode with the pad source still on, the tester's 50 Ω load taken off and put back | IN's least distance to a rail, the output current's return after reset |
 | testgain | the testmode bench's measurement with the enables held by the bench in each state, no logic or clock, so 40 mismatch seeds take seconds | test_gain_error_pct |
 | model | at each corner: the core's DC transfer, output conductance, AC response and a 4 mA, 20 kHz sine on the transistors, the fit of model/ragexc.va from them, then THD at 8 mA, 10 kHz, 1.62 V on both (doc/thd_amplitude.md) | thd_error_db, the fitted gains and gates' rates, the model's residual within ±1 mA of output |
@@ -146,4 +146,4 @@ make crossings      # outside CI: the benches at the crossings of process, suppl
 | flow | flow/run.sh: the stock OpenROAD flow on ragexc_ctrl, timed one corner at a time at the kit's slow and fast views with a 5 % derate, and the routed block's checks (no corners) | setup_slack_ns, hold_slack_ns, route_violations |
 | core (signoff/core.toml) | the drawn output branch alone, extracted, from each mirror input to the 50 Ω load at mid-supply, quiescent | bw_mhz, the lower of the two halves |
 
-Every bench feeds the input through a Norton source of 1 MΩ and 2 pF, returns the load to a VMID source at VDD/2, drives every digital pin through 1 kΩ with 1 ns edges, and runs ngspice on one thread. The post scripts of thd, rout, transfer and loop are the package ragexc_measure, which has its own tests in tests/. The function, testmode, reset, idle and startup benches include the control logic as the routed block of sky130_fd_sc_hd cells (`make logic` takes rtl/ragexc_ctrl.sv through the stock OpenROAD flow and writes build/logic/ragexc_ctrl.spice, see doc/logic.md) as Magic extracts it from the routed GDS, and the function, testmode and reset benches integrate with gear and trtol=1, since ngspice's default step control resolved flip-flops wrongly at a clock edge (doc/notes). benches/blocks/ holds two unit benches run by hand while designing (the control logic alone, the test path alone); they are not part of the sign-off.
+Every bench feeds the input through a Norton source of 1 MΩ and 2 pF, returns the load to a VMID source at VDD/2, drives every digital pin through 1 kΩ with 1 ns edges, and runs ngspice on one thread. The post scripts of thd, rout, transfer and loop are the package ragexc_measure, which has its own tests in tests/. The function, testmode, reset, idle and startup benches include the control logic as the routed block of sky130_fd_sc_hd cells (`make logic` takes rtl/ragexc_ctrl.sv through the stock OpenROAD flow and writes build/logic/ragexc_ctrl.spice from OpenROAD's write_cdl, see doc/logic.md), and the function, testmode and reset benches integrate with gear and trtol=1, since ngspice's default step control resolved flip-flops wrongly at a clock edge (doc/notes). benches/blocks/ holds two unit benches run by hand while designing (the control logic alone, the test path alone); they are not part of the sign-off.

@@ -1,6 +1,6 @@
 # Control logic: routed block
 
-The test-mode sequencer ragexc_ctrl (rtl/ragexc_ctrl.sv) is placed and routed by the kit's stock OpenROAD flow (ORFS, platform sky130hd), and the benches simulate the routed block as Magic extracts it from the final GDS, with the junction areas of every transistor and the capacitance of the wiring (see Extracted block). One script, flow/run.sh, does the whole job into a folder that it is given:
+The test-mode sequencer ragexc_ctrl (rtl/ragexc_ctrl.sv) is placed and routed by the kit's stock OpenROAD flow (ORFS, platform sky130hd), and the benches simulate the routed block as the kit's transistor-level cells. Magic also extracts the block from the final GDS, with the junction areas of every transistor and the capacitance of the wiring, and that netlist gave the same bench figures at tt (see Extracted block). One script, flow/run.sh, does the whole job into a folder that it is given:
 
 1. ORFS from synthesis (Yosys with read_slang) to the final layout, followed by ORFS's KLayout DRC.
 2. OpenSTA in openroad, one session for each corner, on parasitics that OpenRCX extracts from the route.
@@ -8,7 +8,7 @@ The test-mode sequencer ragexc_ctrl (rtl/ragexc_ctrl.sv) is placed and routed by
 4. The routed block as SPICE, from OpenROAD's write_cdl with the kit's sky130_fd_sc_hd.spice as masters.
 5. The routed block as extracted by Magic from the final GDS, checked against the netlist of step 4 by its count of transistors.
 
-`make logic` runs it into build/logic/flow and copies the netlist of step 5 to build/logic/ragexc_ctrl.spice, which the function, testmode, reset, idle and startup benches include. The sign-off bench flow runs it again in its own run folder and prints the figures of the rows logic_setup_slack, logic_hold_slack and logic_route. Nothing is written under $FLOW_HOME or the sources. The flow takes about 70 s on two cores, of which the extraction takes about 1 s.
+`make logic` runs it into build/logic/flow and copies the netlist of step 4 to build/logic/ragexc_ctrl.spice, which the function, testmode, reset, idle and startup benches include, and the extracted one to build/logic/ragexc_ctrl.ext.spice. The sign-off bench flow runs it again in its own run folder and prints the figures of the rows logic_setup_slack, logic_hold_slack and logic_route. Nothing is written under $FLOW_HOME or the sources. The flow takes about 70 s on two cores, of which the extraction takes about 1 s.
 
 ## Floorplan
 
@@ -115,7 +115,7 @@ flow/ext_spice.awk turns Magic's output into a block for ngspice (tests/test_flo
 
 Widths and lengths come out in microns and areas in um², as the kit's models expect under their scale option (w=0.42 l=0.15 ad=0.0441). The flow script then counts the transistors of the write_cdl netlist through its cells and stops if Magic found a different number.
 
-`make logic` copies the extracted block to build/logic/ragexc_ctrl.spice, and every bench that includes the logic simulates it. Before the switch, the same routed block was run both ways with `signoff sim signoff/ragexc.toml BENCH --corner tt --samples 0`, half_n and half_p extracted and the rest schematic, one run of each netlist on the same machine beside other runs:
+To simulate the extracted block, copy build/logic/ragexc_ctrl.ext.spice over build/logic/ragexc_ctrl.spice. Runs with `signoff sim signoff/ragexc.toml BENCH --corner tt --samples 0` on the same routed block, half_n and half_p extracted and the rest schematic, one run of each netlist on the same machine beside other runs:
 
 | Bench, tt | Figure | Cells | Extracted | Run time, cells (s) | Run time, extracted (s) |
 |---|---|---|---|---|---|
@@ -125,4 +125,4 @@ Widths and lengths come out in microns and areas in um², as the kit's models ex
 | reset | reset_in_rail_margin_v | 0.548934 | 0.548969 | 306 | 397 |
 | reset | reset_iout_error_pct | -0.03690868 | -0.03690868 | | |
 
-The junctions and the wiring move no figure by more than 0.04 mV or 2 ppm at tt, and every bench runs 1.3 to 1.5 times longer (the function bench stores 5515 time points against 4301). We keep the extracted block all the same, because it is the circuit that will be built, and the whole sign-off run's time is in the README.
+The junctions and the wiring move no figure by more than 0.04 mV or 2 ppm at tt, while every bench runs 1.3 to 1.5 times longer (the function bench stores 5515 time points against 4301). A whole CI run with the extracted block in every bench took 2620 s, of which the testmode bench alone took 5237 s of CPU time over its five corners. A later run of the function bench at tt took 148 s by cells, 212 s extracted and 179 s extracted without the coupling capacitance (each figure the same, iout_amplitude_ma 7.9723). The benches therefore keep the netlist by cells, and the slow and fast corners have not been run on the extracted block.
