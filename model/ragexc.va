@@ -27,11 +27,13 @@ module ragexc_model(xin, out, vmid, vdd, vss);
   parameter real gds = 2.5718e-07;
   parameter real pole = 2.1722e+06 from (0:inf);
 
-  // crossover recovery: each half's mirror gate moves at most rate_p or rate_n (in
-  // e-folds of its current per second), so a half that has been idle through the other
-  // half's peak comes back late at the crossover
-  parameter real rate_p = 2.3501e+06 from (0:inf);
-  parameter real rate_n = 4.2775e+06 from (0:inf);
+  // crossover recovery: each half's mirror gate moves at most at its rates (in e-folds
+  // of its current per second), rising and falling apart, so a half that has been idle
+  // through the other half's peak lets go late and comes back late at the crossover
+  parameter real rise_p = 2.7903e+06 from (0:inf);
+  parameter real fall_p = 1.8769e+06 from (0:inf);
+  parameter real rise_n = 6.6430e+09 from (0:inf);
+  parameter real fall_n = 2.5110e+06 from (0:inf);
   parameter real i_floor = 1e-9 from (0:inf);
 
   // The gate nodes hold a logarithm, not a voltage: k_gate scales their equations to
@@ -44,7 +46,7 @@ module ragexc_model(xin, out, vmid, vdd, vss);
   parameter real v_slope = 0.050376 from [0:inf);
 
 
-  real i_in, spread, i4, i2, i_p, i_n, quiet_p, quiet_n, tau, u_p, u_n;
+  real i_in, spread, i4, i2, i_p, i_n, quiet_p, quiet_n, tau, u_p, u_n, error_p, error_n, rate_p, rate_n;
 
   analog begin
     tau = 1 / (2 * `M_PI * pole);
@@ -66,11 +68,16 @@ module ragexc_model(xin, out, vmid, vdd, vss);
     i_n = gain_n * (i2 - sqrt(loss_n) * sqrt(i2)) / (1 + pow(i2 / knee_n, order_n));
 
     // dominant pole and recovery: each half's gate as the log of its current, following
-    // its target with the time constant tau, and at most at its rate
+    // its target with the time constant tau, and at most at its rate. Both rates give
+    // the same slope at zero error, so the switch between them is smooth.
     u_p = V(gate_p, vss);
     u_n = V(gate_n, vss);
-    I(gate_p, vss) <+ k_gate * (ddt(u_p) - rate_p * tanh((ln(max(i_p, i_floor) / quiet_p) - u_p) / (rate_p * tau)));
-    I(gate_n, vss) <+ k_gate * (ddt(u_n) - rate_n * tanh((ln(max(i_n, i_floor) / quiet_n) - u_n) / (rate_n * tau)));
+    error_p = ln(max(i_p, i_floor) / quiet_p) - u_p;
+    error_n = ln(max(i_n, i_floor) / quiet_n) - u_n;
+    rate_p = (error_p > 0) ? rise_p : fall_p;
+    rate_n = (error_n > 0) ? rise_n : fall_n;
+    I(gate_p, vss) <+ k_gate * (ddt(u_p) - rate_p * tanh(error_p / (rate_p * tau)));
+    I(gate_n, vss) <+ k_gate * (ddt(u_n) - rate_n * tanh(error_n / (rate_n * tau)));
 
     // P half sources from VDD, N half sinks to VSS
     I(vdd, out) <+ quiet_p * exp(u_p);

@@ -22,12 +22,14 @@ PERIODS = 2
 HARMONICS = 10
 RAMP_START = 272e-6
 
-# The row's sine, and the one that the crossover recovery is fitted on: half the
-# amplitude at twice the frequency, so the crossings are as steep, one settling period
-# and one captured. The row's own crossings stay out of the fit.
+# The row's sine, and the two that the crossover recovery is fitted on: half the
+# amplitude at twice and at the same frequency, one settling period and one captured.
+# The first has crossings as steep as the row's and the second idles as long, so the
+# gates' rising and falling rates are both seen; the row's own run stays out of the fit.
 THD_RUN = {"amplitude": "0.8m", "frequency": "10k", "step": "50n", "stop": "300u"}
 RECOVERY_RUNS = (
-    ("recovery.txt", 20e3, {"amplitude": "0.4m", "frequency": "20k", "step": "25n", "stop": "100u"}),
+    ("recovery_fast.txt", 20e3, {"amplitude": "0.4m", "frequency": "20k", "step": "25n", "stop": "100u"}),
+    ("recovery_slow.txt", 10e3, {"amplitude": "0.4m", "frequency": "10k", "step": "50n", "stop": "200u"}),
 )
 
 # ngspice reads these from the run folder; the kit's models need the HSPICE mode
@@ -142,8 +144,8 @@ def main():
         captured = measured.column("time") >= 1 / frequency
         runs.append((measured.column("time")[captured], measured.column("i(vload)")[captured], frequency))
 
-    def simulate(rate_p, rate_n):
-        card.write_text(replace(model, rate_p=rate_p, rate_n=rate_n).card())
+    def simulate(rates):
+        card.write_text(replace(model, **rates).card())
         outputs = []
         for (record, _, run), (time, _, _) in zip(RECOVERY_RUNS, runs):
             run_deck("model_thd.sp", folder, record="model_" + record, **run, **model_fields)
@@ -151,8 +153,7 @@ def main():
             outputs.append(np.interp(time, simulated.column("time"), simulated.column("i(vload)")))
         return outputs
 
-    rate_p, rate_n = model_fit.fit_recovery(simulate, runs)
-    model = replace(model, rate_p=rate_p, rate_n=rate_n)
+    model = replace(model, **model_fit.fit_recovery(simulate, runs))
     model.save(folder / "fit.json")
     card.write_text(model.card())
 
@@ -181,8 +182,10 @@ def main():
         ("knee_p_ma", model.knee_p * 1e3, ".4f"),
         ("knee_n_ma", model.knee_n * 1e3, ".4f"),
         ("gds_us", model.gds * 1e6, ".5f"),
-        ("rate_p_per_us", model.rate_p / 1e6, ".4g"),
-        ("rate_n_per_us", model.rate_n / 1e6, ".4g"),
+        ("rise_p_per_us", model.rise_p / 1e6, ".4g"),
+        ("fall_p_per_us", model.fall_p / 1e6, ".4g"),
+        ("rise_n_per_us", model.rise_n / 1e6, ".4g"),
+        ("fall_n_per_us", model.fall_n / 1e6, ".4g"),
         ("pole_mhz", model.pole / 1e6, ".4f"),
         ("xin_rest_mv", model.v_rest * 1e3, ".4f"),
     ]

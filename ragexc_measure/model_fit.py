@@ -41,8 +41,10 @@ class Model:
     v_rest: float
     r_in: float
     v_slope: float
-    rate_p: float = 1e12
-    rate_n: float = 1e12
+    rise_p: float = 1e12
+    fall_p: float = 1e12
+    rise_n: float = 1e12
+    fall_n: float = 1e12
 
     def split(self, current_in):
         spread = np.sqrt(current_in**2 + 4 * self.iq**2)
@@ -263,14 +265,15 @@ def crossing_windows(time, frequency, width=0.06):
 
 
 def fit_recovery(simulate, runs, rounds=2):
-    """rate_p and rate_n of the model that best follow the transistors through the crossings.
+    """The gates' rates of the model that best follow the transistors through the crossings.
 
     runs is a list of (time, transistor_out, frequency), one for each transistor record
-    of a sine input, and simulate(rate_p, rate_n) runs the model on the same inputs and
-    returns its output currents on those time points, in the same order. The rms error
-    over the crossings of every run is minimised in log10 of each rate over
-    RECOVERY_DECADES, one rate at a time, for the given rounds. A rate at the top of the
-    range means that the half shows no recovery to fit.
+    of a sine input, and simulate(rates) runs the model with the rates given by name
+    (rise_p, fall_p, rise_n, fall_n) on the same inputs and returns its output currents
+    on those time points, in the same order. The rms error over the crossings of every
+    run is minimised in log10 of each rate over RECOVERY_DECADES, one rate at a time, for
+    the given rounds. A rate at the top of the range means that the gate shows no limit
+    to fit.
     """
     if not runs:
         raise MeasureError("recovery: no transistor record")
@@ -285,11 +288,12 @@ def fit_recovery(simulate, runs, rounds=2):
         targets.append(transistor_out)
         windows.append(rising | falling)
 
-    decades = {"rate_p": RECOVERY_DECADES[1], "rate_n": RECOVERY_DECADES[1]}
+    names = ("rise_n", "fall_p", "rise_p", "fall_n")
+    decades = {name: RECOVERY_DECADES[1] for name in names}
 
     def error(name, decade):
         trial = dict(decades, **{name: decade})
-        outputs = simulate(10 ** trial["rate_p"], 10 ** trial["rate_n"])
+        outputs = simulate({key: 10 ** value for key, value in trial.items()})
         if len(outputs) != len(targets):
             raise MeasureError("recovery: the model gave another number of records")
         squares, count = 0.0, 0
@@ -302,7 +306,7 @@ def fit_recovery(simulate, runs, rounds=2):
         return np.sqrt(squares / count)
 
     for _ in range(rounds):
-        for name in ("rate_n", "rate_p"):
+        for name in names:
             result = minimize_scalar(
                 lambda decade: error(name, decade),
                 bounds=RECOVERY_DECADES, method="bounded", options={"xatol": 0.02},
@@ -310,4 +314,4 @@ def fit_recovery(simulate, runs, rounds=2):
             if not np.isfinite(result.fun):
                 raise MeasureError(f"recovery: the search for {name} failed")
             decades[name] = result.x
-    return 10 ** decades["rate_p"], 10 ** decades["rate_n"]
+    return {name: 10 ** value for name, value in decades.items()}

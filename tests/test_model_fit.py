@@ -211,35 +211,44 @@ def test_crossing_windows_follow_the_sine():
     assert list(falling) == [False, False, True, True, True, False, False, False]
 
 
-def recovery_case(rate_p, rate_n):
-    """A made-up model whose error at each crossing grows with the distance of that
-    half's rate from its answer (in decades)."""
+def recovery_case(rates):
+    """A made-up model whose error at the crossings grows with the distance of each rate
+    from its answer (in decades), each rate on its own part of the crossings."""
     frequency = 20e3
     time = np.linspace(50e-6, 100e-6, 2001)
     transistors = 4e-3 * np.sin(2 * np.pi * frequency * time)
     rising, falling = model_fit.crossing_windows(time, frequency)
+    phase = (time * frequency) % 1
+    parts = {"rise_p": rising & (phase < 0.5), "fall_p": falling & (phase < 0.5),
+             "rise_n": falling & (phase >= 0.5), "fall_n": rising & (phase >= 0.5)}
 
-    def simulate(p, n):
-        return [transistors + 1e-4 * (np.log10(p) - np.log10(rate_p)) * rising
-                + 3e-4 * (np.log10(n) - np.log10(rate_n)) * falling]
+    def simulate(trial):
+        out = transistors.copy()
+        for index, (name, part) in enumerate(parts.items()):
+            out = out + (1 + index) * 1e-4 * (np.log10(trial[name]) - np.log10(rates[name])) * part
+        return [out]
 
     return simulate, [(time, transistors, frequency)]
 
 
-@pytest.mark.parametrize("rate_p, rate_n", [(2e6, 4e7), (4e7, 2e6)])
-def test_recovery_rates_come_back(rate_p, rate_n):
-    simulate, runs = recovery_case(rate_p, rate_n)
-    found_p, found_n = model_fit.fit_recovery(simulate, runs)
-    assert np.log10(found_p) == pytest.approx(np.log10(rate_p), abs=0.05)
-    assert np.log10(found_n) == pytest.approx(np.log10(rate_n), abs=0.05)
+@pytest.mark.parametrize("rates", [
+    {"rise_p": 2e6, "fall_p": 4e7, "rise_n": 1e6, "fall_n": 3e8},
+    {"rise_p": 4e7, "fall_p": 2e6, "rise_n": 3e8, "fall_n": 1e6},
+])
+def test_recovery_rates_come_back(rates):
+    simulate, runs = recovery_case(rates)
+    found = model_fit.fit_recovery(simulate, runs)
+    assert sorted(found) == sorted(rates)
+    for name, rate in rates.items():
+        assert np.log10(found[name]) == pytest.approx(np.log10(rate), abs=0.05)
 
 
 def test_recovery_fails_on_bad_records():
-    simulate, runs = recovery_case(2e6, 4e6)
+    simulate, runs = recovery_case({"rise_p": 2e6, "fall_p": 4e6, "rise_n": 2e6, "fall_n": 4e6})
     with pytest.raises(MeasureError, match="no transistor record"):
         model_fit.fit_recovery(simulate, [])
     with pytest.raises(MeasureError, match="does not match"):
-        model_fit.fit_recovery(lambda p, n: [simulate(p, n)[0][:-5]], runs)
+        model_fit.fit_recovery(lambda trial: [simulate(trial)[0][:-5]], runs)
     time, transistors, frequency = runs[0]
     garbled = transistors.copy()
     garbled[100] = np.nan
