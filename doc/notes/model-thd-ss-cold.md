@@ -8,16 +8,17 @@ Comparing the transistors' waveform with the DC transfer (shifted by its 55 ns d
 
 ## Fix
 
-Each half's gate is now a state that holds the log of the half's current and follows its target with the pole's time constant, but at most at a fitted rate (e-folds per second). The rates are fitted on a separate transistor run, 4 mA at 20 kHz, whose crossings are as steep as the row's, and the row's own 8 mA, 10 kHz run is then compared. This brought ss_cold to -4.29 dB and ff_cold from -3.46 to -2.53 dB. The other corners stay within 1.8 dB.
+Each half's gate is now a state that holds the log of the half's current and follows its target with the pole's time constant, but no faster than a fitted rate (e-folds per second), with one rate for rising and one for falling. A slow fall leaves the idle half lingering after its peak, and how far its gate has gone by the next crossing then depends on how long it has been idle, which sets how late it comes back. The four rates are fitted on two transistor runs at 4 mA, one at 20 kHz, whose crossings are as steep as the row's, and one at 10 kHz, which idles as long. The row's own 8 mA, 10 kHz run stays out of the fit and is then compared.
 
 | Attempt (model bench, ss_cold) | thd_error_db |
 |---|---|
 | static law and one linear pole | -11.67 |
 | each half's time constant growing as its current falls, tau (1 + rec / x) | -10.22 |
-| gate as the log of the current with a fitted rate, fitted on 4 mA at 20 kHz (kept) | -4.29 |
+| gate as the log of the current with one fitted rate, fitted on 4 mA at 20 kHz | -4.29 |
 | the same, fitted on 4 mA at 10 kHz | +5.92 |
-| the same, fitted on 8 mA at 20 kHz, or on both runs | -8.45 |
+| the same, fitted on 8 mA at 20 kHz, or on that run and 4 mA at 10 kHz | -8.45 |
 | the same, fitted on 6 mA at 13.3 kHz | -4.24 |
 | the same, with the idle half's current cut to the copies' floor | -11.47 |
+| rising and falling rates apart, fitted on 4 mA at 20 kHz and at 10 kHz (kept) | -1.26 |
 
-The fitted rate depends on the run that it comes from, by amplitude and by frequency. The transistors' recovery depends on how deep the idle half's gate has gone, and that depends on how long it has been idle, which a single rate cannot follow. A gate whose depth grows with the idle time is the next step and is not built, so model_thd stays listed at ss_cold with -4.29 dB. The THD against amplitude record gives the model's error at 8 mA beside each corner's curve.
+The single rate depended on the run that it came from, by amplitude and by frequency, which is what showed that the idle time matters. With the two rates the model bench reads -0.77 dB at tt, -1.26 at ss_cold, -1.75 at ss_hot, -0.87 at ff_cold and -0.37 at ff_hot (model bench, 1.62 V, half_n and half_p extracted).
