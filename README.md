@@ -58,14 +58,14 @@ Every figure below is from the whole runs of `signoff run signoff/core.toml` (th
 | pm_loop_a | >= 50 deg | 66.18 deg | ff_cold | half_n, half_p extracted; rest schematic | loop (benches/loop.sp) | met |
 | pm_loop_b | >= 50 deg | 58.81 deg | ff_hot | half_n, half_p extracted; rest schematic | loop (benches/loop.sp) | met |
 | iq | <= 400 uA | 277.3 uA | tt | half_n, half_p extracted; rest schematic | idle (benches/idle.sp) | met |
-| test_gain | -3 to 3 % | -0.7361 % | ff_hot | half_n, half_p extracted; rest schematic | testmode (benches/testmode.sp) | met |
-| startup | <= 100 us | 0.4503 us | ss_cold | half_n, half_p extracted; rest schematic | startup (benches/startup.sp) | met |
-| model_thd | -3 to 3 dB | not built | | | | pending |
-| logic_bench | <= 0 | not built | | | | pending |
-| logic_reset | <= 0 | not built | | | | pending |
-| logic_setup_slack | >= 0 ns | not built | | | | pending |
-| logic_hold_slack | >= 0 ns | not built | | | | pending |
-| logic_route | <= 0 | not built | | | | pending |
+| test_gain | -3 to 3 % | -0.7519 % | ss_hot | half_n, half_p extracted; rest schematic | testmode (benches/testmode.sp) | met |
+| startup | <= 100 us | 0.45 us | ss_cold | half_n, half_p extracted; rest schematic | startup (benches/startup.sp) | met |
+| model_thd | -3 to 3 dB | -1.75 dB | ss_hot vdd=1.62 | model, fitted on half_n, half_p extracted; rest schematic | model (python3 -m ragexc_measure.model_bench) | met |
+| logic_bench | <= 0 | 0  | tt | RTL in Icarus around the model | logic (scripts/logic_bench.sh) | met |
+| logic_reset | <= 0 | 0  | tt | RTL in Icarus around the model | logic (scripts/logic_bench.sh) | met |
+| logic_setup_slack | >= 0 ns | 9.638 ns | tt | routed logic block | flow (flow/run.sh "$SIGNOFF_DIR") | met |
+| logic_hold_slack | >= 0 ns | 0.1542 ns | tt | routed logic block | flow (flow/run.sh "$SIGNOFF_DIR") | met |
+| logic_route | <= 0 | 0  | tt | routed logic block | flow (flow/run.sh "$SIGNOFF_DIR") | met |
 | thd_4ma | <= -50 dB | -46.09 dB | ff_hot vdd=1.62 | half_n, half_p extracted; rest schematic | thd (benches/thd.sp) | stretch, unmet, pending |
 | rout_stretch | >= 2000 kohm | 22.43 kohm | ss_cold | half_n, half_p extracted; rest schematic | rout (benches/rout.sp) | stretch, unmet, pending |
 | c1_in_rail_margin | >= 0.3 V | 0.4545 V | ss_hot | half_n, half_p extracted; rest schematic | testmode (benches/testmode.sp) | met |
@@ -79,8 +79,11 @@ Every figure below is from the whole runs of `signoff run signoff/core.toml` (th
 | rout_mismatch | >= 500 kohm | 19.8 kohm | ss_cold sample 5, worst of 40 mismatch samples | half_n, half_p extracted; rest schematic | rout (benches/rout.sp) | unmet, pending |
 | test_gain_dc | -3 to 3 % | -0.7361 % | ff_hot | half_n, half_p extracted; rest schematic | testgain (benches/testgain.sp) | met |
 | test_gain_mismatch | -3 to 3 % | -1.703 % | tt sample 10, worst of 40 mismatch samples | half_n, half_p extracted; rest schematic | testgain (benches/testgain.sp) | met |
-| reset_in_rail_margin | >= 0.3 V | 0.3854 V | ss_hot | half_n, half_p extracted; rest schematic | reset (benches/reset.sp) | met |
-| reset_iout_return | -1 to 1 % | -0.03691 % | tt | half_n, half_p extracted; rest schematic | reset (benches/reset.sp) | met |
+| reset_in_rail_margin | >= 0.3 V | 0.3831 V | ss_hot | half_n, half_p extracted; rest schematic | reset (benches/reset.sp) | met |
+| reset_iout_return | -1 to 1 % | -0.03681 % | tt | half_n, half_p extracted; rest schematic | reset (benches/reset.sp) | met |
+| model_gain_p | 9.5 to 10.5 A/A | 10.35 A/A | ff_hot vdd=1.62 | model, fitted on half_n, half_p extracted; rest schematic | model (python3 -m ragexc_measure.model_bench) | met |
+| model_gain_n | 9.5 to 10.5 A/A | 10.23 A/A | ff_hot vdd=1.62 | model, fitted on half_n, half_p extracted; rest schematic | model (python3 -m ragexc_measure.model_bench) | met |
+| model_residual | <= 5 uA | 3.093 uA | ff_hot vdd=1.62 | model, fitted on half_n, half_p extracted; rest schematic | model (python3 -m ragexc_measure.model_bench) | met |
 
 <!-- results end -->
 
