@@ -36,7 +36,9 @@ mkdir -p "$out/timing"
 # yosys-abc hangs when TMPDIR is long, so the flow gets /tmp.
 started=$(date +%s)
 threads=${FLOW_CORES:-2}
-orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out/orfs"
+# The stock flow is not safe to run in parallel, so it must not inherit a calling
+# make's jobs (make -j).
+orfs=(env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out/orfs"
       RAGEXC_ROOT="$root" NUM_CORES="$threads")
 TMPDIR=/tmp "${orfs[@]}" > "$out/orfs.log" 2>&1 || fail "ORFS stopped, see $out/orfs.log"
 TMPDIR=/tmp "${orfs[@]}" drc >> "$out/orfs.log" 2>&1 || fail "the KLayout DRC stopped, see $out/orfs.log"
