@@ -280,7 +280,8 @@ below are from the CI run on commit b2b0eb1 (schematic).
        reset bench runs 5.5 us in place of 7 us. At tt the test gain error moved from
        -0.16 % to -0.22 % (the S reading about 1.9 us after the test current is on,
        against 7.5 us before). A CI run with the logic extracted in every bench took
-       2620 s, past the 30 minutes, so the benches keep the logic by cells.
+       2620 s, past the 30 minutes, so the benches keep the logic by cells. The last
+       clean-clone runs then took 1817 s and 1823 s, still just past the 30 minutes.
      - CI's printed time, in the README
 
 Findings of the logic bench
