@@ -8,8 +8,8 @@ ragexc core: bandwidth of the drawn output branch from each mirror input to the 
 
 Xbias iref 0 vbn vbp vbpc xin itest_ref vdd 0 bias
 Xinput xin xn xp vmid vbn iref vbp vbpc vdd 0 input_ab
-Xhalf_n out xn fn fn an_n an_n vbn iref vbp vbpc vdd 0 half_n
-Xhalf_p out xp fp fp an_p an_p vbn iref vbp vbpc vdd 0 half_p
+Xhalf_n out xn fn fn g_n g_n vbn iref vbp vbpc vdd 0 half_n
+Xhalf_p out xp fp fp g_p g_p vbn iref vbp vbpc vdd 0 half_p
 Rtest_ref itest_ref vmid 500
 Rnorton xin vmid 1meg
 Cnorton xin vmid 2p

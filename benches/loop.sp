@@ -1,4 +1,4 @@
-ragexc loop: phase margin of both mirror loops and both assist loops, -8 to +8 mA
+ragexc loop: phase margin of both mirror loops and both replica loops, -8 to +8 mA
 * The core is wired here from its blocks, as in ragexc_core, so that each loop can
 * be broken by Tian's method: a voltage probe in series (+ on the load side) and a
 * current injected into the load side. All probes are 0 V at DC.
@@ -9,8 +9,8 @@ Iin 0 in dc 0
 
 Xbias iref 0 vbn vbp vbpc xin itest_ref vdd 0 bias
 Xinput xin xn xp vmid vbn iref vbp vbpc vdd 0 input_ab
-Xhalf_n out xn drive_a load_a drive_an load_an vbn iref vbp vbpc vdd 0 half_n
-Xhalf_p out xp drive_b load_b drive_ap load_ap vbn iref vbp vbpc vdd 0 half_p
+Xhalf_n out xn drive_a load_a drive_rn load_rn vbn iref vbp vbpc vdd 0 half_n
+Xhalf_p out xp drive_b load_b drive_rp load_rp vbn iref vbp vbpc vdd 0 half_p
 Xtest in xin out vmid atest itest_ref en_in 0 0 0 0 vdd 0 test_path
 Ven_in en_in 0 {vdd}
 Ratest atest 0 10meg
@@ -22,15 +22,16 @@ Vforce force vmid dc 0
 Rforce force out 1e12
 
 * loop probes
-* loop a: N-half mirror gate, loop b: P-half mirror gate, an and ap: the assists
+* loop a: N-half mirror gate, loop b: P-half mirror gate, rn and rp: the replica
+* loops, broken at their second stage's output
 Vpa load_a drive_a dc 0 ac 0
 Ipa 0 load_a dc 0 ac 0
 Vpb load_b drive_b dc 0 ac 0
 Ipb 0 load_b dc 0 ac 0
-Vpan load_an drive_an dc 0 ac 0
-Ipan 0 load_an dc 0 ac 0
-Vpap load_ap drive_ap dc 0 ac 0
-Ipap 0 load_ap dc 0 ac 0
+Vprn load_rn drive_rn dc 0 ac 0
+Iprn 0 load_rn dc 0 ac 0
+Vprp load_rp drive_rp dc 0 ac 0
+Iprp 0 load_rp dc 0 ac 0
 
 .control
 set num_threads=1
@@ -40,11 +41,13 @@ option numdgt=7
 
 * points 0 to 16: every output current from -8 to +8 mA in 1 mA steps, 50 ohm load
 * points 17 to 20: quiescent, OUT forced to mid-supply -0.3, -0.15, +0.15, +0.3 V,
-* where the far-side assists carry the slope
+* the ends of the rout window, where each replica loop's gate is nearest its rail
 let offsets = vector(4)*0.15 - 0.3
 let offsets[2] = 0.15
 let offsets[3] = 0.3
 let step = 0
+let rail_points_rn = 0
+let rail_points_rp = 0
 while step < 21
   if step < 17
     let iin = (step - 8) * 1e-4
@@ -60,7 +63,28 @@ while step < 21
     alter Rforce = 1e-3
     alter Vforce dc = $&offset
   end
-  foreach loop a b an ap
+
+  * A replica loop whose second stage sits within 50 mV of its rail has no gain to
+  * judge (the idle half at the peaks). Such a point is printed with the gate's
+  * voltage and left out of the margin.
+  op
+  let gate_n = v(load_rn)
+  let gate_p = v(load_rp)
+  let supply = v(vdd)
+  set loops = ( a b )
+  if gate_n < supply - 0.05
+    set loops = ( $loops rn )
+  else
+    echo "loop rn: point $&step ($&point_ma mA, OUT forced $&point_v V) not judged, gate at $&gate_n V, within 50 mV of VDD = $&supply V"
+    let rail_points_rn = rail_points_rn + 1
+  end
+  if gate_p > 0.05
+    set loops = ( $loops rp )
+  else
+    echo "loop rp: point $&step ($&point_ma mA, OUT forced $&point_v V) not judged, gate at $&gate_p V, within 50 mV of VSS"
+    let rail_points_rp = rail_points_rp + 1
+  end
+  foreach loop $loops
     alter vp{$loop} acmag = 1
     ac dec 20 1k 2g
     set voltage_run = $curplot
@@ -85,5 +109,6 @@ while step < 21
   end
   let step = step + 1
 end
+print rail_points_rn rail_points_rp
 .endc
 .end

@@ -17,10 +17,10 @@ option numdgt=7
 * 5 mV steps over the window
 dc Vforce -0.3 0.3 0.005
 
-* headroom of each shifter's current source, printed at the least point
-let feed_n_vsd = v(vdd) - v(xdut.xhalf_n.g_n)
-let sink_p_vds = v(xdut.xhalf_p.g_p)
-wrdata rout.txt i(vforce) feed_n_vsd sink_p_vds
+* each follower gate's distance from its rail, printed at the least point and both ends
+let gate_n_headroom = v(vdd) - v(xdut.g_n)
+let gate_p_headroom = v(xdut.g_p)
+wrdata rout.txt i(vforce) gate_n_headroom gate_p_headroom
 
 * tracking of each half over the window, for the far-side handovers
 let xn_out = v(xdut.xn) - v(out)

@@ -16,6 +16,33 @@ option numdgt=7
 tran 50n 300u 0 50n
 wrdata thd_8ma.txt i(vload)
 
+* How long each idle half's follower gate stays within 50 mV of its rail once the
+* input has passed its peak (positive peak at 125 us for the N gate, negative at
+* 175 us for the P gate). A gate off its rail at the peak reads 0; one that never
+* leaves it within the next half period reads the whole 50 us.
+let supply = v(vdd)
+let gate_n_rail = v(xdut.g_n) - (supply[0] - 0.05)
+let gate_p_rail = 0.05 - v(xdut.g_p)
+meas tran gate_n_at_peak find gate_n_rail at=125u
+meas tran gate_p_at_peak find gate_p_rail at=175u
+let gate_n_rail_us = 0
+let gate_p_rail_us = 0
+if gate_n_at_peak > 0
+  let gate_n_rail_us = 50
+  meas tran gate_n_leaves when gate_n_rail=0 fall=1 td=125u
+  if gate_n_leaves > 125u & gate_n_leaves < 175u
+    let gate_n_rail_us = (gate_n_leaves - 125u)*1e6
+  end
+end
+if gate_p_at_peak > 0
+  let gate_p_rail_us = 50
+  meas tran gate_p_leaves when gate_p_rail=0 fall=1 td=175u
+  if gate_p_leaves > 175u & gate_p_leaves < 225u
+    let gate_p_rail_us = (gate_p_leaves - 175u)*1e6
+  end
+end
+print gate_n_rail_us gate_p_rail_us
+
 alter @Iin[sin] = [ 0 0.4m 10k ]
 tran 50n 300u 0 50n
 wrdata thd_4ma.txt i(vload)

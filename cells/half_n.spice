@@ -1,12 +1,10 @@
 * ragexc N half: 1:10 nfet output mirror with its channel-length-modulation loop
 * Units: nfet_01v8 W=2 L=1 and pfet_01v8_lvt W=4 L=1, each at 5 uA (I_b).
 * Junctions: single finger ad=as=0.29*W, pd=ps=2*(W+0.29); wide devices drawn as 5 um fingers.
-* FN and GN are one net in the top, as are AN and AG. The loop bench breaks them there.
+* FN and GN are one net in the top, as are LO and LG (level-shift output and the
+* follower's gate). The loop bench breaks them there.
 
-* G_N stays inside the half (the shifter is local), and the mirror gate and the assist
-* output come out twice each for the loop bench.
-
-.subckt half_n OUT XN FN GN AN AG VBN VBNC VBP VBPC VDD VSS
+.subckt half_n OUT XN FN GN LO LG VBN VBNC VBP VBPC VDD VSS
 
 * output mirror M13:M14, ten repeated units of W=20 L=0.5
 * W/L = 400 sinks 8 mA at VDS = 0.41 V and ss_hot, the weakest corner.
@@ -25,8 +23,8 @@ XM14j OUT GN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=3.2 as=3.2 pd=8 ps=8
 * sense follower MA2 and its replica level shifter LS_N
 * Same device, same current (one unit each), both in an isolated p-well with the body
 * on the source, so G_N - VGS puts XN on OUT. 30 um2 each for matching.
-XMA2 DN G_N XN XN sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=9.6 as=9.6 pd=24 ps=24
-XLSN G_N G_N OUT OUT sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=9.6 as=9.6 pd=24 ps=24
+XMA2 DN LG XN XN sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=9.6 as=9.6 pd=24 ps=24
+XLSN LO LO OUT OUT sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=9.6 as=9.6 pd=24 ps=24
 
 * shifter feed, one long pfet and its own diode
 * L = 4 um keeps the feed's conductance, which reaches OUT one for one, near 20 nS.
@@ -34,7 +32,7 @@ XLSN G_N G_N OUT OUT sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=9.6 as=9.6 pd=24 
 * 0.19 V at ss_hot, and at W = 64 its conductance there set rout (460 kohm at tt and
 * 506 kohm at ss_hot at mid + 0.3 V; 1002 and 1730 kohm at W = 128; rout bench,
 * extracted). The copies into DN are the same device, so MA2 keeps LS_N's current.
-XMLF G_N VBPL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=4 ad=20 as=20 pd=52 ps=52
+XMLF LO VBPL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=4 ad=20 as=20 pd=52 ps=52
 XMLD VBPL VBPL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=4 ad=20 as=20 pd=52 ps=52
 XMLDC VBPL VBNC ld1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLDN ld1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -98,7 +96,7 @@ XCAN anz VDD sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 XRAZ AN anz VSS sky130_fd_pr__res_high_po_0p35 l=21
 
 * auxiliary device AX_N, in parallel with MA2
-XMAX XN AG DN VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=6.4 as=6.4 pd=16 ps=16
+XMAX XN AN DN VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=6.4 as=6.4 pd=16 ps=16
 
 
 .ends half_n

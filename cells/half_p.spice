@@ -1,12 +1,10 @@
 * ragexc P half: 1:10 pfet output mirror with its channel-length-modulation loop
 * Units: nfet_01v8 W=2 L=1 and pfet_01v8_lvt W=4 L=1, each at 5 uA (I_b).
 * Junctions: single finger ad=as=0.29*W, pd=ps=2*(W+0.29); wide devices drawn as 5 um fingers.
-* FP and GP are one net in the top, as are AN and AG. The loop bench breaks them there.
+* FP and GP are one net in the top, as are LO and LG (level-shift output and the
+* follower's gate). The loop bench breaks them there.
 
-* G_P stays inside the half, and FP/GP and AN/AG come out twice each for the loop
-* bench.
-
-.subckt half_p OUT XP FP GP AN AG VBN VBNC VBP VBPC VDD VSS
+.subckt half_p OUT XP FP GP LO LG VBN VBNC VBP VBPC VDD VSS
 
 * output mirror M11:M12, ten repeated units of W=60 L=1
 * W/L = 600 sources 8 mA at VSD = 0.41 V with the gate no lower than 0.3 V.
@@ -30,11 +28,11 @@ XM12j OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=9.6 as=9.6 pd=24 ps
 * schematic: 180/1.5 -41.33 dB, 240/2 -42.73, 300/2.5 -43.32). The gate capacitance
 * on XP puts a pole near loop B's crossover, falling as 1/L^2; the Miller cap XCM
 * holds it (240/2 leaves 57.9 deg, loop bench, ff_hot, schematic). 480 um2 each.
-XMB2 DP G_P XP XP sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=38 as=38 pd=96 ps=96
-XLSP G_P G_P OUT OUT sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=38 as=38 pd=96 ps=96
+XMB2 DP LG XP XP sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=38 as=38 pd=96 ps=96
+XLSP LO LO OUT OUT sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=38 as=38 pd=96 ps=96
 
 * shifter sink, one long nfet and its own diode, the copy of the N half's feed
-XMLS G_P VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=5.1 as=5.1 pd=13 ps=13
+XMLS LO VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=5.1 as=5.1 pd=13 ps=13
 XMLD VBNL VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=5.1 as=5.1 pd=13 ps=13
 XMLDC VBNL VBPC ld1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLDP ld1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -95,7 +93,7 @@ XCAP anz VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 XRAZ AN anz VSS sky130_fd_pr__res_high_po_0p35 l=21
 
 * auxiliary device AX_P, in parallel with MB2
-XMAX XP AG DP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=3.2 as=3.2 pd=8 ps=8
+XMAX XP AN DP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=3.2 as=3.2 pd=8 ps=8
 
 
 .ends half_p

@@ -5,8 +5,8 @@
 
 Xbias IREF EN_TEST vbn vbp vbpc xin itest_ref VDD VSS bias
 Xinput xin xn xp VMID vbn IREF vbp vbpc VDD VSS input_ab
-Xhalf_n OUT xn fn fn an_n an_n vbn IREF vbp vbpc VDD VSS half_n
-Xhalf_p OUT xp fp fp an_p an_p vbn IREF vbp vbpc VDD VSS half_p
+Xhalf_n OUT xn fn fn g_n g_n vbn IREF vbp vbpc VDD VSS half_n
+Xhalf_p OUT xp fp fp g_p g_p vbn IREF vbp vbpc VDD VSS half_p
 Xtest IN xin OUT VMID ATEST itest_ref EN_IN PARK_IN EN_SENSE SEL_S SEL_R VDD VSS test_path
 
 * wire estimates

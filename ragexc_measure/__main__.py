@@ -95,9 +95,13 @@ def run_impedance(options):
         ("rout_high_end_kohm", rout_kohm[high], ".6g"),
         ("rout_min_at_v", voltage[lowest], ".8g"),
     ]
-    # what else the record holds at the least point (the shifters' headroom, say)
+    # what else the record holds at the least point and at both ends (the level
+    # shifts' headroom, say)
     for column in options.at_least:
-        figures.append((f"{column}_at_min", record.column(column)[lowest], ".6g"))
+        values = record.column(column)
+        figures.append((f"{column}_at_min", values[lowest], ".6g"))
+        figures.append((f"{column}_at_low_end", values[low], ".6g"))
+        figures.append((f"{column}_at_high_end", values[high], ".6g"))
     return figures, comments
 
 
@@ -223,7 +227,7 @@ def build_parser():
         "--at-least",
         type=lambda text: [figure_name(part) for part in text.split(",")],
         default=[],
-        help="columns whose values at the least point are printed as COLUMN_at_min",
+        help="columns printed at the least point and at both ends of the sweep, as COLUMN_at_min, COLUMN_at_low_end and COLUMN_at_high_end",
     )
     impedance_command.add_argument("file")
     impedance_command.set_defaults(run=run_impedance)

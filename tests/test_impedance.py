@@ -111,6 +111,23 @@ def test_columns_at_the_least_point(tmp_path, measure, write_wrdata, curvature, 
     )
     figures = impedance(measure, path, "--at-least", "headroom").figures
     assert figures["headroom_at_min"] == pytest.approx(headroom[lowest_index], abs=1e-6)
+    assert figures["headroom_at_low_end"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["headroom_at_high_end"] == pytest.approx(0.5 - 0.2 * 1.8, abs=1e-6)
+
+
+def test_columns_at_the_ends_of_a_downward_sweep(tmp_path, measure, write_wrdata):
+    voltage = sweep()[::-1]
+    headroom = 0.5 - 0.2 * voltage
+    path = write_wrdata(
+        tmp_path / "rout.txt",
+        NAMES + ["headroom"],
+        voltage,
+        ngspice_digits(current(voltage, G, 0.1 * G)),
+        ngspice_digits(headroom),
+    )
+    figures = impedance(measure, path, "--at-least", "headroom").figures
+    assert figures["headroom_at_low_end"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["headroom_at_high_end"] == pytest.approx(0.5 - 0.2 * 1.8, abs=1e-6)
 
 
 def test_missing_column_at_the_least_point_fails(tmp_path, measure, write_wrdata):
