@@ -4,6 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/ragexc.toml
 
+include mk/python.mk
 include mk/logic.mk
 include mk/crossings.mk
 include mk/layout.mk
@@ -15,20 +16,20 @@ include mk/datasheet.mk
 all: logic
 
 # pytest cases of the measurement package
-test:
+test: python-packages
 	$(PYTHON) -m pytest -q tests
 
-# main job: the whole IP at the typical corner
-function: logic
+# main job: the whole IP at the typical corner, with the drawn core extracted
+function: logic layout python-packages
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 # every bench at every corner, against the specification's rows, on both configurations
-signoff: logic
+signoff: logic layout python-packages
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # results table of the README, from the last full sign-off run
-results:
+results: python-packages
 	$(PYTHON) scripts/results_table.py README.md \
 	  signoff/core.toml=build/signoff/core/spec/values.csv \
 	  signoff/ragexc.toml=build/signoff/ragexc/spec/values.csv

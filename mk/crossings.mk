@@ -9,7 +9,7 @@ CROSSINGS_COMMAND = $(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --co
 .PHONY: crossings
 # The record is written whatever signoff's verdict (it exits 1 when a row misses), and
 # the target then exits with signoff's status.
-crossings: logic
+crossings: logic layout python-packages
 	@mkdir -p build && rm -rf build/crossings
 	commit="$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')"; \
 	status=0; $(CROSSINGS_COMMAND) > build/crossings.log 2>&1 || status=$$?; \

@@ -15,7 +15,7 @@ $(MODEL_BUILD)/ragexc.osdi: model/ragexc.va
 
 # The fits come from the model bench at each corner. signoff exits 1 when a row misses
 # there, and the sweep still runs on every fit it left; a corner without one fails it.
-thd-amplitude: model
+thd-amplitude: model python-packages
 	@mkdir -p build && rm -rf $(MODEL_FITS) $(MODEL_BUILD)/thd_amplitude
 	commit="$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')"; \
 	$(MODEL_FIT_COMMAND) > build/model_fit.log 2>&1 || echo "thd-amplitude: signoff sim exited $$? (build/model_fit.log)"; \
