@@ -41,3 +41,5 @@ Attempt 2 met the N side's headroom (0.118 V or more on the feed over the whole 
 
 ## Later
 When input_ab's turnarounds went to L = 2 (see the note on thd_8ma over mismatch), the pmos leg's term in the table above shrank and the feed's showed: 460 kohm at tt and 506 kohm at ss_hot at the mid + 0.3 V end (rout bench, extracted). The feed, its diode and the two copies into DN are now 128/4 (from 64/4), which reads 1002 kohm at tt and 1730 kohm at ss_hot at that end (rout bench, extracted). The row at ss_cold is unchanged: 22.43 kohm least on the P half's side and 30.35 kohm at the mid + 0.3 V end (rout bench, ss_cold, extracted).
+
+The level shift later became a replica loop (see the note on the level shift as a replica loop in half_n). It holds G_N 0.110 V under VDD at the mid + 0.3 V end at ss_cold, where rout reads 495.9 kohm and half_n's own part of the slope is -0.10 uS; the rest is the P half and input_ab's pfet leg (rout bench, schematic).
