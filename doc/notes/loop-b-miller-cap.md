@@ -53,3 +53,6 @@ Schematic, wire estimates in place, XCM at 18 x 18 um. THD at 1.62 V at every co
 | iq (idle), uA | 276.6 | | | | |
 
 The caps do not change any DC figure, so gain, rout and iq read as before. Rout at ss_cold is the open row of the note on rout at ss_cold on the P side.
+
+## Later
+With the replica loop's follower (2400/0.35, its well on OUT), XCM at 22 x 22 um left loop B 58.4 deg at +2 mA, ff_hot. XCM is now 30 x 30 um (1.8 pF) and MB1 8/1 (at 2/1 it costs 2.0 deg at +1 mA, ff_hot), and loop B keeps 66.8 deg at ff_hot, its least over the five corners, with the ac bench at 1.74 MHz at ss_hot (loop and ac benches, schematic).

@@ -90,3 +90,6 @@ The second part does not scale with the shifter's current. As the sink's current
 ## Where it stands
 
 The row is still open, at 22.98 kohm (rout bench, ss_cold, schematic). The cure is a replica whose drain sits where MB2's does, as the note on the follower's size already says: LS_P folded into its own copy of MB1 and the DP sinks, with G_P driven by that fold. Its sink would then see a fixed VDS near 0.18 V. It is a loop of its own, not built. With the 600/0.35 pair, G_P would have to span from 0.12 V (ss_cold, OUT at mid - 0.3 V) to 1.44 V (ff_hot, +8 mA at 1.62 V), from the same device points. An nfet_01v8_lvt follower as the level shift from the fold node down to G_P needs 0.50 V at ss_cold and 0.32 V at ff_hot (20/0.5 at 2 uA, device alone, schematic), which leaves the fold node above VDD at the top of that span. So the fold needs a second gain stage with an output that reaches both rails.
+
+## Later
+The level shift became a replica loop (see the note on the replica loop's margin). LS_P is now MB2's copy at MB2's VSD, so a short, wide pair (2400/0.35, 0.356 V at ss_cold and -8 mA, -0.30 V at ff_hot and +8 mA, devices alone, schematic) no longer has to keep a diode in saturation, and nothing in the shifter runs out of headroom inside the window. The P side of the window reads 3.40 Mohm least at ss_cold, 22.6 Mohm at the mid - 0.3 V end, with G_P 0.166 V above VSS there, and 1.11 Mohm or more at the other four corners (rout bench, schematic, half_n as in the second cut). Over 40 mismatch samples at ss_cold the P side's least is 884 kohm (rout bench, schematic). XP - OUT over the window stays within 0.25 mV at four corners and 1.2 mV at ff_hot. The P assist (FA_P with AX_P) is gone: the follower holds XP on OUT over the whole window and the P half's side of the swing (XP - OUT at +8 mA between -0.18 and -0.52 mV, transfer bench, schematic), with thd_8ma at -45.9 dB or better at every corner and 1.62 V (thd bench, schematic).
