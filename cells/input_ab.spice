@@ -21,35 +21,45 @@ XM2 TN VG2 XIN XIN sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=10 as=10 pd=26 ps=26
 XM4 TP VG4 XIN XIN sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=38 as=38 pd=96 ps=96
 
 * pmos turnaround, I2 into XN
-* Low-voltage cascode on both sides. The cascode gate VPT is TN shifted down by 0.3 V,
-* so the mirror devices keep 0.3 V of VSD at any current, from 10 uA at quiescent to
-* 0.8 mA at the peak. L = 2: what is left of the drain-voltage difference between the
-* two sides moves the current less (DIBL), and the two turnarounds' gains, which set
-* h2 at ff_hot, agree better (thd bench, ff_hot, 1.62 V, schematic: -42.73 dB at
-* L = 1, -43.69 dB at L = 2, same W/L). 480 um2 per device.
-XMPD AP TN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=38.4 as=38.4 pd=96 ps=96
-XMPDC TN VPT AP AP sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=38.4 as=38.4 pd=96 ps=96
-XMPL BP TN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=38.4 as=38.4 pd=96 ps=96
-XMPLC XN VPT BP BP sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=38.4 as=38.4 pd=96 ps=96
+* Low-voltage cascode on both sides. The cascode gate VPT is TN shifted down by a unit
+* current through RTP, so the mirror devices keep their VSD from 10 uA at quiescent to
+* 0.8 mA at the peak. At 125 C and low current the diode's own VSG (0.17 V at fs_hot)
+* is less than that shift, so MPDC runs in triode, MPD sits below MPL's VSD and DIBL
+* turns the gap into ratio: 4.97 % at 0.2 mA, fs_hot, with 240/2 devices and 0.3 V of
+* shift. At L = 3 the mirror has less DIBL and more VSG, and the cascodes at twice the
+* width need less VSG, which leaves 1.2 % or less there (input_ab alone, schematic).
+* 720 um2 per mirror device.
+XMPD AP TN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=3 ad=38.4 as=38.4 pd=96 ps=96
+XMPDC TN VPT AP AP sky130_fd_pr__pfet_01v8_lvt w=480 l=2 ad=76.8 as=76.8 pd=192 ps=192
+XMPL BP TN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=3 ad=38.4 as=38.4 pd=96 ps=96
+XMPLC XN VPT BP BP sky130_fd_pr__pfet_01v8_lvt w=480 l=2 ad=76.8 as=76.8 pd=192 ps=192
 
-* pmos cascode gate shift: unit in, 60 k, unit out
+* pmos cascode gate shift: unit in, 42 k, unit out
+* 0.21 V at tt. MPL's VSD must not fall below 0.2 V at the idle end (review case C3),
+* and MPLC needs what is left of 0.51 V at the top of the rout window at 1.62 V, where
+* its conductance at 125 C doubles for every 50 mV less. XCBP carries TN onto VPT
+* above a few hundred kHz: VPT alone on RTP lagged TN, and at the N half's peaks the
+* turnaround rang near 12 MHz.
 XMTP1 tp1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTP1C TN VBPC tp1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRTP TN VPT VSS sky130_fd_pr__res_high_po_0p35 l=64
+XRTP TN VPT VSS sky130_fd_pr__res_high_po_0p35 l=42
+XCBP VPT TN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XMTN1C VPT VBNC tn1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTN1 tn1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * nmos turnaround, I4 out of XP
-* Same L and reason as the pmos turnaround, 160 um2 per device.
+* Cascodes at twice the width and a smaller shift, as on the pmos side. 160 um2 per
+* mirror device.
 XMND AN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=12.8 as=12.8 pd=32 ps=32
-XMNDC TP VNT AN AN sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=12.8 as=12.8 pd=32 ps=32
+XMNDC TP VNT AN AN sky130_fd_pr__nfet_01v8_lvt w=160 l=2 ad=25.6 as=25.6 pd=64 ps=64
 XMNL BN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=12.8 as=12.8 pd=32 ps=32
-XMNLC XP VNT BN BN sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=12.8 as=12.8 pd=32 ps=32
+XMNLC XP VNT BN BN sky130_fd_pr__nfet_01v8_lvt w=160 l=2 ad=25.6 as=25.6 pd=64 ps=64
 
-* nmos cascode gate shift
+* nmos cascode gate shift: 46 k, bypassed by XCBN as on the pmos side
 XMTP2 tp2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTP2C VNT VBPC tp2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRTN VNT TP VSS sky130_fd_pr__res_high_po_0p35 l=64
+XRTN VNT TP VSS sky130_fd_pr__res_high_po_0p35 l=46
+XCBN VNT TP sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XMTN2C TP VBNC tn2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTN2 tn2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

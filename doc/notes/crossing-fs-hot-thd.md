@@ -20,3 +20,6 @@ So two things part the halves at fs_hot: the pmos turnaround passes 2.5 to 4.9 %
 
 ## Status
 Not mended. The case stands in signoff/pending (key crossings) with the crossings' rout figures, and the first thing to try is a pmos turnaround whose two cascodes see the same drain voltage.
+
+## Later
+The pmos turnaround's ratio was measured on input_ab alone, with XN and XP forced to follow the output into 50 ohm (see the note on the turnaround legs at 125 C). At fs_hot and low current the diode's VSG is less than the cascode gate's shift, so the diode-side cascode runs in triode and MPD sits up to 0.12 V below MPL's VSD, and the L = 2 mirror's DIBL turns that into ratio. Longer mirror devices, wider cascodes and a smaller shift bring the ratio to 1.1 % or less, and thd_8ma at fs_hot, 1.62 V reads -42.13 dB (thd bench, crossings configuration, half_n and half_p extracted). The P half's own compression near +8 mA is unchanged.
