@@ -20,7 +20,16 @@ dc Vforce -0.3 0.3 0.005
 * each follower gate's distance from its rail, printed at the least point and both ends
 let gate_n_headroom = v(vdd) - v(xdut.g_n)
 let gate_p_headroom = v(xdut.g_p)
-wrdata rout.txt i(vforce) gate_n_headroom gate_p_headroom
+
+* each replica's drain-source voltage less its follower's, which the replica fold
+* must hold near zero across the window
+let vds_n_follower = v(xdut.xhalf_n.dn) - v(xdut.xn)
+let vds_n_replica = v(xdut.xhalf_n.dn_replica) - v(out)
+let vsd_p_follower = v(xdut.xp) - v(xdut.xhalf_p.dp)
+let vsd_p_replica = v(out) - v(xdut.xhalf_p.dp_replica)
+let replica_n_vds_error = vds_n_replica - vds_n_follower
+let replica_p_vds_error = vsd_p_replica - vsd_p_follower
+wrdata rout.txt i(vforce) gate_n_headroom gate_p_headroom vds_n_follower replica_n_vds_error vsd_p_follower replica_p_vds_error
 
 * tracking of each half over the window, for the far-side handovers
 let xn_out = v(xdut.xn) - v(out)
