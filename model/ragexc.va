@@ -23,6 +23,17 @@ module ragexc_model(xin, out, vmid, vdd, vss);
   parameter real order_n = 7.1793 from [1:inf);
   parameter real offset = 5.5309e-07;
 
+  // replica tracking: each half's mirror input drain follows OUT through its replica
+  // loop, so it lags a moving OUT in proportion to dV(OUT)/dt. The output device then
+  // sees another VDS than the input device, and the mirror's ratio moves by that lag
+  // times its relative conductance, which grows by e every edge_width as the output
+  // device's own VDS falls. track_* is that product per V/s of OUT, taken where the
+  // output device has v_edge across it.
+  parameter real track_p = 0 from [0:inf);
+  parameter real track_n = 0 from [0:inf);
+  parameter real edge_width = 0.1 from (0:inf);
+  parameter real v_edge = 0.41 from (0:inf);
+
   // output conductance to mid-supply and the dominant pole
   parameter real gds = 2.5718e-07;
   parameter real pole = 2.1722e+06 from (0:inf);
@@ -46,7 +57,7 @@ module ragexc_model(xin, out, vmid, vdd, vss);
   parameter real v_slope = 0.050376 from [0:inf);
 
 
-  real i_in, spread, i4, i2, i_p, i_n, quiet_p, quiet_n, tau, u_p, u_n, error_p, error_n, rate_p, rate_n;
+  real i_in, spread, out_rate, share_p, share_n, i4, i2, i_p, i_n, quiet_p, quiet_n, tau, u_p, u_n, error_p, error_n, rate_p, rate_n;
 
   analog begin
     tau = 1 / (2 * `M_PI * pole);
@@ -79,9 +90,14 @@ module ragexc_model(xin, out, vmid, vdd, vss);
     I(gate_p, vss) <+ k_gate * (ddt(u_p) - rate_p * tanh(error_p / (rate_p * tau)));
     I(gate_n, vss) <+ k_gate * (ddt(u_n) - rate_n * tanh(error_n / (rate_n * tau)));
 
+    // mirror ratios against the lag of each half's input drain behind OUT
+    out_rate = ddt(V(out, vss));
+    share_p = 1 - track_p * exp((v_edge - V(vdd, out)) / edge_width) * out_rate;
+    share_n = 1 + track_n * exp((v_edge - V(out, vss)) / edge_width) * out_rate;
+
     // P half sources from VDD, N half sinks to VSS
-    I(vdd, out) <+ quiet_p * exp(u_p);
-    I(out, vss) <+ quiet_n * exp(u_n);
+    I(vdd, out) <+ quiet_p * exp(u_p) * share_p;
+    I(out, vss) <+ quiet_n * exp(u_n) * share_n;
     I(out, vmid) <+ gds * V(out, vmid);
   end
 endmodule

@@ -25,12 +25,16 @@ RAMP_START = 272e-6
 # The row's sine, and the two that the crossover recovery is fitted on: half the
 # amplitude at twice and at the same frequency, one settling period and one captured.
 # The first has crossings as steep as the row's and the second idles as long, so the
-# gates' rising and falling rates are both seen; the row's own run stays out of the fit.
+# gates' rising and falling rates are both seen; the row's own run stays out of every fit.
 THD_RUN = {"amplitude": "0.8m", "frequency": "10k", "step": "50n", "stop": "300u"}
 RECOVERY_RUNS = (
     ("recovery_fast.txt", 20e3, {"amplitude": "0.4m", "frequency": "20k", "step": "25n", "stop": "100u"}),
     ("recovery_slow.txt", 10e3, {"amplitude": "0.4m", "frequency": "10k", "step": "50n", "stop": "200u"}),
 )
+
+# The mirrors' tracking of OUT is fitted on a full-scale sine at twice the row's
+# frequency, whose OUT moves as far and twice as fast; its crossings are left out.
+TRACKING_RUN = ("tracking.txt", 20e3, {"amplitude": "0.8m", "frequency": "20k", "step": "25n", "stop": "100u"})
 
 # ngspice reads these from the run folder; the kit's models need the HSPICE mode
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -93,7 +97,7 @@ def transistor_records(folder, fields):
     for deck in ("transfer.sp", "rout.sp", "ac.sp"):
         run_deck(deck, folder, **fields)
     run_deck("thd.sp", folder, record="thd.txt", **THD_RUN, **fields)
-    for record, _, run in RECOVERY_RUNS:
+    for record, _, run in RECOVERY_RUNS + (TRACKING_RUN,):
         run_deck("thd.sp", folder, record=record, **run, **fields)
 
     transfer = wrdata.read(str(folder / "transfer.txt"))
@@ -136,6 +140,16 @@ def main():
     compile_model(osdi)
     card = folder / "ragexc_fit.inc"
     model_fields = {"root": fields["root"], "vdd": f"{vdd:g}", "card": str(card), "osdi": str(osdi)}
+
+    # the mirrors' tracking of OUT, from a full-scale run
+    record, frequency, run = TRACKING_RUN
+    measured = wrdata.read(str(folder / record))
+    captured = measured.column("time") >= 1 / frequency
+    time = measured.column("time")[captured]
+    current_in = float(run["amplitude"].rstrip("m")) * 1e-3 * np.sin(2 * np.pi * frequency * time)
+    model = replace(model, **model_fit.fit_tracking(
+        model, time, current_in, measured.column("i(vload)")[captured], frequency, vdd,
+    ))
 
     # crossover recovery, from the transistors' own run
     runs = []
@@ -187,6 +201,9 @@ def main():
         ("rise_n_per_us", model.rise_n / 1e6, ".4g"),
         ("fall_n_per_us", model.fall_n / 1e6, ".4g"),
         ("pole_mhz", model.pole / 1e6, ".4f"),
+        ("track_p_us_per_v", model.track_p * 1e6, ".4g"),
+        ("track_n_us_per_v", model.track_n * 1e6, ".4g"),
+        ("edge_width_mv", model.edge_width * 1e3, ".4g"),
         ("xin_rest_mv", model.v_rest * 1e3, ".4f"),
     ]
     for name, value, form in figures:

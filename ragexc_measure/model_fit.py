@@ -45,6 +45,10 @@ class Model:
     fall_p: float = 1e12
     rise_n: float = 1e12
     fall_n: float = 1e12
+    track_p: float = 0.0
+    track_n: float = 0.0
+    edge_width: float = 0.1
+    v_edge: float = 0.41
 
     def split(self, current_in):
         spread = np.sqrt(current_in**2 + 4 * self.iq**2)
@@ -252,6 +256,63 @@ def residual(current_in, model_out, transistor_in, transistor_out, window=1e-3):
         raise MeasureError("residual: the model's sweep does not cover the window")
     model = np.interp(wanted, current_in[order], np.asarray(model_out)[order])
     return np.max(np.abs(model - transistor_out[inside]))
+
+
+def tracking_output(model, time, current_in, v_out, vdd, vmid, track_p, track_n, edge_width):
+    """Output current of the static law behind the dominant pole, with the mirrors' ratios
+    moved by the replica loops' lag behind OUT (v_out is OUT against VSS)."""
+    time, v_out = np.asarray(time, float), np.asarray(v_out, float)
+    current_p, current_n = model.halves(current_in)
+    step = np.diff(time, prepend=time[0])
+    keep = np.exp(-2 * np.pi * model.pole * step)
+    held_p, held_n = np.empty_like(current_p), np.empty_like(current_n)
+    held_p[0], held_n[0] = current_p[0], current_n[0]
+    for k in range(1, len(time)):
+        held_p[k] = current_p[k] + keep[k] * (held_p[k - 1] - current_p[k])
+        held_n[k] = current_n[k] + keep[k] * (held_n[k - 1] - current_n[k])
+    out_rate = np.gradient(v_out, time)
+    share_p = 1 - track_p * np.exp((model.v_edge - (vdd - v_out)) / edge_width) * out_rate
+    share_n = 1 + track_n * np.exp((model.v_edge - v_out) / edge_width) * out_rate
+    return held_p * share_p - held_n * share_n - model.gds * (v_out - vmid)
+
+
+def fit_tracking(model, time, current_in, transistor_out, frequency, vdd, load_ohm=50.0, floor=2e-3):
+    """track_p, track_n and edge_width from a transistor record of a sine into the load.
+
+    What is fitted is the harmonics' part of the difference: its fundamental and mean
+    are taken out first, since the pole's phase is not the model's to mend here. Only
+    the points where either half carries more than floor count, so that the crossings
+    stay with the recovery's fit. OUT is mid-supply plus the load's drop.
+    """
+    time = np.asarray(time, float)
+    transistor_out = np.asarray(transistor_out, float)
+    current_in = np.asarray(current_in, float)
+    checked("tracking", time, current_in, transistor_out)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("tracking: time does not rise")
+    busy = np.abs(transistor_out) > floor
+    if np.count_nonzero(transistor_out > floor) < 50 or np.count_nonzero(transistor_out < -floor) < 50:
+        raise MeasureError("tracking: fewer than 50 points on a half beyond the floor")
+    vmid = vdd / 2
+    v_out = vmid + load_ohm * transistor_out
+    angle = 2 * np.pi * frequency * time
+    basis = np.column_stack((np.sin(angle), np.cos(angle), np.ones_like(time)))
+
+    def residual(scaled):
+        track_p, track_n, edge_width = scaled * (1e-6, 1e-6, 1.0)
+        output = tracking_output(model, time, current_in, v_out, vdd, vmid, track_p, track_n, edge_width)
+        difference = output - transistor_out
+        fundamental, *_ = np.linalg.lstsq(basis, difference, rcond=None)
+        return (difference - basis @ fundamental)[busy] * 1e6
+
+    result = least_squares(
+        residual, np.array((0.3, 0.3, 0.1)),
+        bounds=(np.array((0.0, 0.0, 0.02)), np.array((20.0, 20.0, 0.5))), x_scale="jac",
+    )
+    if not result.success:
+        raise MeasureError(f"tracking: the fit did not converge ({result.message})")
+    track_p, track_n, edge_width = result.x * (1e-6, 1e-6, 1.0)
+    return {"track_p": track_p, "track_n": track_n, "edge_width": edge_width}
 
 
 def crossing_windows(time, frequency, width=0.06):

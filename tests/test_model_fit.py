@@ -204,6 +204,31 @@ def test_compiled_model_follows_its_equations(tmp_path):
     assert -supply[-1] == pytest.approx(KNOWN.halves(0.8e-3)[0], rel=1e-3)
 
 
+def tracking_case(track_p=0.6e-6, track_n=0.1e-6, edge_width=0.06, frequency=20e3):
+    """The full-scale sine of the tracking fit, made by the model's own equations."""
+    time = np.linspace(50e-6, 100e-6, 2001)
+    current_in = 0.8e-3 * np.sin(2 * np.pi * frequency * time)
+    v_out = 0.81 + 50 * KNOWN.output(current_in)
+    for _ in range(3):
+        out = model_fit.tracking_output(KNOWN, time, current_in, v_out, 1.62, 0.81, track_p, track_n, edge_width)
+        v_out = 0.81 + 50 * out
+    return time, current_in, out, frequency
+
+
+def test_tracking_comes_back():
+    time, current_in, out, frequency = tracking_case()
+    found = model_fit.fit_tracking(KNOWN, time, current_in, out, frequency, 1.62)
+    assert found["track_p"] == pytest.approx(0.6e-6, rel=0.02)
+    assert found["track_n"] == pytest.approx(0.1e-6, rel=0.05)
+    assert found["edge_width"] == pytest.approx(0.06, rel=0.02)
+
+
+def test_tracking_needs_both_halves():
+    time, current_in, out, frequency = tracking_case()
+    with pytest.raises(MeasureError, match="fewer than 50 points"):
+        model_fit.fit_tracking(KNOWN, time, current_in, np.abs(out), frequency, 1.62)
+
+
 def test_crossing_windows_follow_the_sine():
     time = np.array([0.0, 2e-6, 48e-6, 50e-6, 52e-6, 25e-6, 75e-6, 99e-6])
     rising, falling = model_fit.crossing_windows(time, 10e3)
