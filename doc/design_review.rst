@@ -131,14 +131,16 @@ Second review
        +0.15 and +0.3 V, breaks each assist's local loop as well as the main loop, and
        each row takes the worst of the main loop and its assist. The first run showed
        the assist loops with too little margin at ss_cold; each assist output now has
-       a cap with a series zero.
+       a cap with a series zero. The assists have since gone with the replica loops
+       (S1 to S5 below), and the bench now breaks each replica loop in their place.
      - loop, through the locked rows pm_loop_a and pm_loop_b
    * - C3
      - A cascode gate fixed for the peak current starves the pfet turnaround leg at
        quiescent at ss_hot, so its conductance, times ten, reaches OUT.
      - Blocks rout
      - Each turnaround cascode gate is the mirror's own gate node shifted by a unit
-       current through 60 kohm (0.3 V). Cascode and mirror device have the same size
+       current through a resistor (first 60 kohm, 0.3 V; the note on the turnaround
+       legs at 125 C gives today's values). Cascode and mirror device have the same size
        and current and the cascode has its body on its source, so the mirror devices
        keep about 0.3 V of VSD from 10 uA to 0.8 mA.
      - own rows c3_turnaround_p_vds and c3_turnaround_n_vds (transfer, at least
@@ -230,9 +232,9 @@ below are from the CI run on commit b2b0eb1 (schematic).
        whatever its current, and one that needs less leaves saturation at ff_hot. The
        row stays unmet at 22.43 kohm least at mid - 0.16 V, 263 kohm and 30.4 kohm at
        the two ends (rout bench, ss_cold, extracted), and is listed in signoff/pending
-       with the attempts. The cure is a change of architecture, not built: a replica
-       whose drain sits where the follower's does, with a stage that drives G_P from
-       rail to rail; it needs a fresh review of the changed plan first.
+       with the attempts. The cure was a change of architecture: a replica whose drain
+       sits where the follower's does, with a stage that drives the gate from rail to
+       rail. The plan was changed, reviewed afresh (S1 to S5 below) and built.
      - rout (its least point, both ends, and the headroom of both shifters' current
        sources at the least point); own row rout_mismatch (40 fixed seeds at ss_cold)
    * - F2
@@ -310,3 +312,111 @@ model) found one fault in the sequencer as it had landed.
        has ended (datasheet, production test).
      - logic bench, row logic_bench; planted fault input_skips_parked_step guards
        the input path's order
+
+Review of the replica loops
+---------------------------
+
+After the first cut, the level shift is no longer a plain source follower of a
+diode-connected replica. A diode that needs little VSG at ss_cold needs almost none at
+ff_hot, and there it leaves saturation while the follower does not, so the two part and
+XP settles below OUT. The table gives pfet_01v8_lvt at 5 uA with its body on its source
+(devices alone, schematic): the diode's VSG at ss_cold and ff_hot, and at ff_hot the
+follower's VSG at 0.8 V of VSD less the diode's, which is most of XP - OUT. The bottom
+of the rout window needs the ss_cold figure under about 0.41 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - W/L
+     - diode VSG, ss_cold
+     - diode VSG, ff_hot
+     - follower less diode, ff_hot
+   * - 600/0.35
+     - 0.390 V
+     - 0.005 V
+     - -221 mV
+   * - 100/0.35
+     - 0.461 V
+     - 0.026 V
+     - -143 mV
+   * - 60/0.5
+     - 0.586 V
+     - 0.105 V
+     - -51 mV
+   * - 180/1.5
+     - 0.644 V
+     - 0.161 V
+     - -13 mV
+
+Only geometries that need 0.64 V or more at ss_cold keep XP within about 15 mV of OUT
+at ff_hot, and those leave the shifter's current source without headroom at ss_cold
+(case F1). So each level shift became a replica loop: the replica is the follower's own
+device at the follower's current, its drain in a copy of the follower's fold so that it
+sees the follower's VDS, and a second stage drives the shared gate from rail to rail.
+The far-side assists went with it. One fresh reviewer read the changed plan against the
+specification and worked the five cases below through it; each fix is in the plan and
+in the cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - A low-density follower that needs 0.41 V at ss_cold puts about 1.9 pF of gate
+       on XN (and on XP), and the XN pole falls to about 8 MHz, which leaves loop A
+       crossing where it has little phase.
+     - Blocks bandwidth and both phase-margin rows
+     - The XN and XP poles are budgeted with the whole follower gate. Miller caps from
+       each mirror gate to its mirror input (XCMN 36 x 36 um, XCM 30 x 30 um) carry the
+       main loops past those poles, with Cc cut to keep the bandwidth above 1 MHz.
+     - pm_loop_a, pm_loop_b and bandwidth at every corner, extracted core
+   * - S2
+     - The replica fold's node and the gate are both high impedance, with the stage
+       between them non-inverting, so two poles far under the crossover leave the
+       replica loop near -180 deg.
+     - Blocks the phase-margin rows for the new loop
+     - One dominant node, the gate. In half_n the fold node integrates but carries a
+       series-RC zero (105 kohm and 55 x 55 um); in half_p it is held by 200 um of
+       res_high_po to a reference. The stage's gain times the fold's resistance times
+       the unit current is 91 to 111 V in half_p and 114 V or more in half_n over the
+       corners and crossings, against 60 V for 1 % of replica current (rout bench
+       circuit, schematic; the notes on each half's replica loop).
+     - loop bench, which breaks each replica loop at its stage's output (LO against LG)
+       and takes it into pm_a_deg and pm_b_deg
+   * - S3
+     - At ss_cold and 1.62 V, with OUT at mid + 0.3 V, G_N must reach 1.52 V, which was
+       the stage's stated ceiling, so the replica's current would enter OUT at its gm.
+     - Blocks rout at ss_cold
+     - Both stages regulate to within 50 mV of either rail at ss_cold (half_n's reaches
+       from 0.15 V to 54 mV under VDD with XN within 0.7 mV of OUT, rout bench circuit
+       swept past the window, schematic). The rout bench prints VDD - G_N and G_P at its
+       least point and both ends.
+     - rout at every corner and crossing, with gate_n_headroom and gate_p_headroom
+       printed
+   * - S4
+     - At ss_cold near +-7 and +-8 mA the idle half's gate would have to sit on its
+       rail, where its loop has no gain and no crossover.
+     - Minor
+     - The loop bench judges each replica loop where its stage is in range, and prints
+       the points it leaves out with the gate's voltage (rail_points_rn, rail_points_rp).
+       The thd bench prints how long each gate stays within 50 mV of its rail after the
+       peak (gate_n_rail_us, gate_p_rail_us).
+     - loop and thd benches
+   * - S5
+     - An assist kept beside the follower leaks into the fold's sum but not into the
+       replica fold, which moves XN off OUT at ff_hot.
+     - Minor
+     - No assists: each follower holds its mirror input on OUT over its own half's side
+       of the swing and the whole rout window.
+     - transfer (XN - OUT and XP - OUT at -8 and +8 mA), thd_8ma at every corner
+
+The startup bench reads the replica currents of both loops through copies, with own
+rows c4_startup_ls_n_alive and c4_startup_ls_p_alive (1.5 to 15 uA), so a dead replica
+loop cannot pass. A planted fault, the replica's drains on the follower's fold node dn
+(tests/faults/replica_drain_on_follower_drain.patch, in the netlist and the drawing),
+reads 4.50 A/A on the transfer bench at tt (schematic) and is caught by row gain.
