@@ -2,7 +2,7 @@
 
 ragexc is a class-AB excitation current output stage for an industrial sensor-interface chip, on SKY130 with 1.8 V devices only. It drives a bipolar current of up to ±8 mA peak into RTD and strain-gauge bridges returned to mid-supply, with a current gain of 10 A/A and an output impedance above 500 kΩ, from one supply of 1.62 to 1.98 V over -40 to 125 °C.
 
-The output is two 1:10 current mirrors, an nfet one (M13:M14) that sinks and a pfet one (M11:M12) that sources. What sets the design apart is how each mirror keeps its ratio with only 0.41 V across the output device at 1.62 V. A two-transistor loop drives the mirror gate, and its source follower holds the mirror's input drain at the output voltage, so both devices of the mirror see the same VDS and the channel-length modulation of the output device cancels, in saturation and in triode alike. A replica level shifter of the follower, tapped on the output, makes the follower's gate voltage, and a far-side assist (a differential pair driving an auxiliary device beside the follower) takes over near the rail where the follower runs out of headroom.
+The output is two 1:10 current mirrors, an nfet one (M13:M14) that sinks and a pfet one (M11:M12) that sources. What sets the design apart is how each mirror keeps its ratio with only 0.41 V across the output device at 1.62 V. A two-transistor loop drives the mirror gate, and its source follower holds the mirror's input drain at the output voltage, so both devices of the mirror see the same VDS and the channel-length modulation of the output device cancels, in saturation and in triode alike. The follower's gate comes from a replica loop: a copy of the follower with its source on the output and its drain in a copy of the follower's fold carries the follower's current at the follower's VDS, and a second stage drives the shared gate from rail to rail until it does. Follower and replica then part by no density, length or corner, so the follower holds its drain on the output over the whole swing and no far-side assist is needed.
 
 ## Block diagram
 
@@ -17,7 +17,7 @@ The output is two 1:10 current mirrors, an nfet one (M13:M14) that sinks and a p
         to VMID  |  +----v------+   I_N = I2 (pushed)   +-----------v----+
                  |  | input_ab  |---------------------->| half_n M13:M14 |--+
                  |  | M1..M4 +  |   I_P = I4 (pulled)   | half_p M11:M12 |  +--> OUT
-                 |  | turnaround|<----------------------|  loops, assists|--+     |
+                 |  | turnaround|<----------------------| mirror, replica|--+     |
                  |  +-----------+                       +----------------+   [tg_sense]
                  |                                                              |
  TEST_I TEST_O CLK RST_N --> ragexc_ctrl --> switch enables        S (R_u/10)  R (R_u)
@@ -29,14 +29,14 @@ The output is two 1:10 current mirrors, an nfet one (M13:M14) that sinks and a p
 |---|---|---|
 | bias | cells/bias.spice | IREF EN_TEST VBN VBP VBPC ITEST ITEST_REF VDD VSS |
 | input_ab | cells/input_ab.spice | XIN XN XP VMID VBN VBNC VBP VBPC VDD VSS |
-| half_n | cells/half_n.spice | OUT XN FN GN AN AG VBN VBNC VBP VBPC VDD VSS |
-| half_p | cells/half_p.spice | OUT XP FP GP AN AG VBN VBNC VBP VBPC VDD VSS |
+| half_n | cells/half_n.spice | OUT XN FN GN LO LG VBN VBNC VBP VBPC VDD VSS |
+| half_p | cells/half_p.spice | OUT XP FP GP LO LG VBN VBNC VBP VBPC VDD VSS |
 | test_path | cells/test_path.spice | IN XIN OUT VMID ATEST ITEST_REF EN_IN PARK_IN EN_SENSE SEL_S SEL_R VDD VSS |
 | ragexc_ctrl | rtl/ragexc_ctrl.sv | CLK RST_N TEST_I TEST_O EN_IN PARK_IN EN_TEST EN_SENSE SEL_S SEL_R PHASE |
 | ragexc_core | cells/ragexc_core.spice | VDD VSS VMID IREF IN OUT ATEST and the six switch enables |
 | ragexc | cells/ragexc.spice | VDD VSS VMID IREF IN OUT TEST_I TEST_O CLK RST_N ATEST PHASE |
 
-Each half brings out its mirror gate and its assist's output twice (FN and GN, AN and AG). The top joins each pair into one net, and the loop bench breaks them there to measure each loop by Tian's method.
+Each half brings out its mirror gate twice (FN and GN) and its replica loop's gate as the second stage's output and the followers' gate (LO and LG). The top joins each pair into one net (g_n and g_p for the gates), and the loop bench breaks them there to measure each loop by Tian's method.
 
 ## Results
 
@@ -89,7 +89,7 @@ Every figure below is from the whole runs of `signoff run signoff/core.toml` (th
 
 ## Drawn core
 
-The output branch, half_n and half_p, is drawn by one Magic Tcl script (layout/ragexc_core.tcl) from the kit's device generators: each 1:10 mirror as one row of fingers with the input unit in the middle and dummies at both ends, each follower beside its replica shifter, the Cc, assist and Miller caps as cap_mim_m3_1 over the devices, and the N half's followers in an isolated p-well. `make layout` builds the GDS (never committed) and checks the strap resistance of the 8 mA paths; doc/layout.md has the floorplan, the strap budget and the figures. `signoff run signoff/core.toml` (kind analog) checks DRC, LVS and extraction of both cells and runs the core bench on the extracted netlists; it ended in SIGNOFF PASS in the CI run below.
+The output branch, half_n and half_p, is drawn by one Magic Tcl script (layout/ragexc_core.tcl) from the kit's device generators: each 1:10 mirror as one row of fingers with the input unit in the middle and dummies at both ends, each follower interdigitated with its replica in the same orientation with dummies at the ends, the replica fold's copies beside the fold's devices, the Cc, Miller, gate-to-OUT and zero caps as cap_mim_m3_1 over the devices, and the N half's follower and replica each in isolated p-wells of their own. `make layout` builds the GDS (never committed) and checks the strap resistance of the 8 mA paths; doc/layout.md has the floorplan, the strap budget and the figures. `signoff run signoff/core.toml` (kind analog) checks DRC, LVS and extraction of both cells and runs the core bench on the extracted netlists; it ended in SIGNOFF PASS in the CI run below.
 
 Sizes from Magic's log of `make layout`, areas from `signoff run signoff/core.toml` and the bandwidth from its core bench, all in the CI run of the Results section.
 
@@ -134,17 +134,18 @@ make crossings      # outside CI: the benches at the crossings of process, suppl
 | Bench | What it does | Figures |
 |---|---|---|
 | function | whole IP with the logic as cells, 10 kHz 0.8 mA peak into 50 Ω | iout_amplitude_ma |
-| thd | core, 10 kHz at 8 and 4 mA peak, spectrum by ragexc_measure | thd_8ma_db, thd_4ma_db |
-| rout | core at quiescent, OUT forced over mid-supply ±0.3 V in 5 mV steps | rout_min_kohm, both ends, profile |
+| thd | core, 10 kHz at 8 and 4 mA peak, spectrum by ragexc_measure | thd_8ma_db, thd_4ma_db, how long each follower gate stays within 50 mV of its rail after the 8 mA peaks |
+| peaking | core, input stepped from -0.8 to +0.8 mA in 0.1 mA steps with an ac sweep at each | peaking_db, the largest rise of the closed-loop gain over its 1 kHz value, with its frequency and output current |
+| rout | core at quiescent, OUT forced over mid-supply ±0.3 V in 5 mV steps | rout_min_kohm, both ends, profile; at the least point and both ends each gate's distance from its rail and each replica's VDS against its follower's |
 | transfer | core, DC sweep of ±0.8 mA input, straight-line fit over ±0.1 to ±0.8 mA | gain, gain_ok, XN - OUT and XP - OUT at ±8 mA, XIN - VMID at zero input, least VDS of both turnaround output devices |
 | ac | core, small-signal gain from the Norton input at quiescent | bw_mhz |
-| loop | blocks wired with Tian probes at both mirror gates and both assist outputs, -8 to +8 mA in 1 mA steps and four forced quiescent points | pm_a_deg, pm_b_deg, and the output current or forced OUT offset of each one's worst point |
+| loop | blocks wired with Tian probes at both mirror gates and both replica loops' gates, -8 to +8 mA in 1 mA steps and four forced quiescent points; a replica loop whose gate is within 50 mV of its rail is printed, not judged | pm_a_deg, pm_b_deg, and the output current or forced OUT offset of each one's worst point, rail_points_rn and rail_points_rp |
 | idle | whole IP, transient, supply current averaged (IREF included) | iq_ua |
-| startup | whole IP, supply ramped over 10 us, M14 and M12 (read through copies of their output units driven from the mirror gates and OUT) timed into a 1 % band of a separate operating point | settle_us, M14's and M12's quiescent currents |
+| startup | whole IP, supply ramped over 10 us, M14 and M12 (read through copies of their output units driven from the mirror gates and OUT) timed into a 1 % band of a separate operating point; LS_N and LS_P read through copies the same way | settle_us, M14's, M12's, LS_N's and LS_P's quiescent currents |
 | testmode | whole IP with the logic clocked at 10 MHz, normal mode then TEST_O and TEST_I together, ATEST read in the first R phase and the S phase before it, pad source kept on, 8.8 us | test_gain_error_pct, V(OUT) and XP - OUT in test mode, IN's least distance to a rail |
 | reset | whole IP with the logic, RST_N from test mode with the pad source still on, the tester's 50 Ω load taken off and put back | IN's least distance to a rail, the output current's return after reset |
 | testgain | the testmode bench's measurement with the enables held by the bench in each state, no logic or clock, so 40 mismatch seeds take seconds | test_gain_error_pct |
-| model | at each corner: the core's DC transfer, output conductance, AC response and 4 mA sines at 20 and 10 kHz on the transistors, the fit of model/ragexc.va from them, then THD at 8 mA, 10 kHz, 1.62 V on both (doc/thd_amplitude.md) | thd_error_db, the fitted gains and gates' rates, the model's residual within ±1 mA of output |
+| model | at each corner: the core's DC transfer, output conductance, AC response, 4 mA sines at 20 and 10 kHz and an 8 mA sine at 20 kHz on the transistors, the fit of model/ragexc.va from them, then THD at 8 mA, 10 kHz, 1.62 V on both (doc/thd_amplitude.md) | thd_error_db, the fitted gains, gates' rates and tracking, the model's residual within ±1 mA of output |
 | logic | rtl/ragexc_ctrl.sv in Icarus through ngspice's d_cosim around the Verilog-A model, with the test path as switch and resistor models, every sequence of the test procedure checked; and a reset test in Icarus from every input state (no corners) | failures, x_outputs |
 | flow | flow/run.sh: the stock OpenROAD flow on ragexc_ctrl, timed one corner at a time at the kit's slow and fast views with a 5 % derate, and the routed block's checks (no corners) | setup_slack_ns, hold_slack_ns, route_violations |
 | core (signoff/core.toml) | the drawn output branch alone, extracted, from each mirror input to the 50 Ω load at mid-supply, quiescent | bw_mhz, the lower of the two halves |
