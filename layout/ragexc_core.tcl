@@ -2,97 +2,37 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ragexc_core.tcl
 # LAYOUT_OUT is the output folder (default build/layout), LAYOUT_CELLS the cells to draw.
 
-# device sizes: role, instance, type, W (um, all fingers), L (um), fingers
-set sizes(half_n) {
-    in       M13    nfet_01v8          20    0.5   4
-    out      M14    nfet_01v8          20    0.5   4
-    follow   MA2    nfet_01v8_lvt      60    0.5  12
-    shift    LSN    nfet_01v8_lvt      60    0.5  12
-    feed     MLF    pfet_01v8_lvt     128    4     8
-    diode    MLD    pfet_01v8_lvt     128    4     8
-    copy1    MDN1   pfet_01v8_lvt     128    4     8
-    copy2    MDN2   pfet_01v8_lvt     128    4     8
-    dcasc    MLDC   nfet_01v8           2    1     1
-    dsink    MLDN   nfet_01v8           2    1     1
-    rcasc    MONC   nfet_01v8           2    1     1
-    rsink    MON    nfet_01v8           2    1     1
-    fcasc    MFNC   nfet_01v8           2    1     1
-    fsink    MFN    nfet_01v8           2    1     1
-    gcasc    MGAC   nfet_01v8           2    1     1
-    gsink    MGA    nfet_01v8           2    1     1
-    fold     MA1    pfet_01v8_lvt       4    1     1
-    replica  MA1R   pfet_01v8_lvt       4    1     1
-    aux      MAX    pfet_01v8_lvt      40    0.5   8
-    pair1a   MFA1a  nfet_01v8_lvt      10    0.5   2
-    pair2    MFA2   nfet_01v8_lvt      10    0.5   2
-    pair1b   MFA1b  nfet_01v8_lvt      10    0.5   2
-    tail1    MFT1   nfet_01v8           2    1     1
-    tail2    MFT2   nfet_01v8           2    1     1
-    tail3    MFT3   nfet_01v8           2    1     1
-    tail4    MFT4   nfet_01v8           2    1     1
-    load1    MFL1   pfet_01v8_lvt       4    1     1
-    load2    MFL2   pfet_01v8_lvt       4    1     1
-    pull     MFPU   pfet_01v8_lvt       0.42 8     1
-    rbias    RGA    res_high_po_0p35    0.35 37    1
-    rzero    RAZ    res_high_po_0p35    0.35 21    1
-    cc       XCCN   cap_mim_m3_1       78    78    1
-    ca       XCAN   cap_mim_m3_1       44    44    1
-    cm       XCMN   cap_mim_m3_1       18    18    1
-}
-
-set sizes(half_p) {
-    in       M11    pfet_01v8_lvt      60    1     6
-    out      M12    pfet_01v8_lvt      60    1     6
-    follow   MB2    pfet_01v8_lvt     240    2    20
-    shift    LSP    pfet_01v8_lvt     240    2    20
-    feed     MLS    nfet_01v8          32    4     4
-    diode    MLD    nfet_01v8          32    4     4
-    copy1    MDP1   nfet_01v8          32    4     4
-    copy2    MDP2   nfet_01v8          32    4     4
-    dcasc    MLDC   pfet_01v8_lvt       4    1     1
-    dsink    MLDP   pfet_01v8_lvt       4    1     1
-    rcasc    MOPC   pfet_01v8_lvt       4    1     1
-    rsink    MOP    pfet_01v8_lvt       4    1     1
-    fcasc    MFPC   pfet_01v8_lvt       4    1     1
-    fsink    MFP    pfet_01v8_lvt       4    1     1
-    gcasc    MGBC   pfet_01v8_lvt       4    1     1
-    gsink    MGB    pfet_01v8_lvt       4    1     1
-    fold     MB1    nfet_01v8           2    1     1
-    replica  MB1R   nfet_01v8           2    1     1
-    aux      MAX    nfet_01v8_lvt      20    0.5   4
-    pair1a   MFB1a  pfet_01v8_lvt      20    0.5   4
-    pair2    MFB2   pfet_01v8_lvt      20    0.5   4
-    pair1b   MFB1b  pfet_01v8_lvt      20    0.5   4
-    tail1    MPT1   pfet_01v8_lvt       4    1     1
-    tail2    MPT2   pfet_01v8_lvt       4    1     1
-    tail3    MPT3   pfet_01v8_lvt       4    1     1
-    tail4    MPT4   pfet_01v8_lvt       4    1     1
-    load1    MFK1   nfet_01v8           2    1     1
-    load2    MFK2   nfet_01v8           2    1     1
-    pull     MFPD   nfet_01v8           0.42 8     1
-    rbias    RGB    res_high_po_0p35    0.35 37    1
-    rzero    RAZ    res_high_po_0p35    0.35 21    1
-    cc       XCCP   cap_mim_m3_1       78    78    1
-    ca       XCAP   cap_mim_m3_1       44    44    1
-    cm       XCM    cap_mim_m3_1       22    22    1
-}
-
-# port names by function; the two halves are complements of each other
-set ports(half_n) {rlo VSS rhi VDD x XN f FN g GN bsink VBN bcasc VBNC bpull VBP bfree VBPC}
-set ports(half_p) {rlo VDD rhi VSS x XP f FP g GP bsink VBP bcasc VBPC bpull VBN bfree VBNC}
-
 # box values are read and written in um
 units microns
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 set cells [expr {[info exists env(LAYOUT_CELLS)] ? $env(LAYOUT_CELLS) : "half_n half_p"}]
 
+# port order of both cells; the signal ports are met1 labels at the left edge
+set portnames(half_n) {OUT XN FN GN LO LG VBN VBNC VBP VBPC VDD VSS}
+set portnames(half_p) {OUT XP FP GP LO LG VBN VBNC VBP VBPC VDD VSS}
+
 # drawing helpers, all in um
 proc q {x} {expr {round($x * 200.0) / 200.0}}
 
+# Every metal shape drawn under a net (see on) is recorded, so that shapes of two
+# nets that touch or come too close are found by name before Magic's DRC and the match.
+set net ""
+proc on {name body} {
+    set saved $::net
+    set ::net $name
+    set code [catch {uplevel 1 $body} result]
+    set ::net $saved
+    return -code $code $result
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    box values [q [expr {min($x1, $x2)}]]um [q [expr {min($y1, $y2)}]]um \
-        [q [expr {max($x1, $x2)}]]um [q [expr {max($y1, $y2)}]]um
+    set a [q [expr {min($x1, $x2)}]]
+    set b [q [expr {min($y1, $y2)}]]
+    set c [q [expr {max($x1, $x2)}]]
+    set d [q [expr {max($y1, $y2)}]]
+    box values ${a}um ${b}um ${c}um ${d}um
     paint $layer
+    if {$::net ne "" && $layer in {m1 m2 m3 m4}} {lappend ::shapes [list $layer $::net $a $b $c $d]}
 }
 
 # wire of width w between two points on one axis
@@ -128,6 +68,14 @@ proc vpt {n x y} {
     via $n [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# via stack from metal "from" up to metal "to" on a point, with met3 pads of the least area
+proc vstack {x y from to} {
+    for {set n $from} {$n < $to} {incr n} {
+        if {$n == 2 || $n == 3} {rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]}
+        vpt $n $x $y
+    }
+}
+
 # tap strip of kind p (ptap) or n (ntap) with its contacts up to met1
 proc tap {kind x1 y1 x2 y2} {
     set horizontal [expr {($x2 - $x1) > ($y2 - $y1)}]
@@ -150,128 +98,276 @@ proc tap {kind x1 y1 x2 y2} {
 }
 
 proc label_port {name layer x1 y1 x2 y2} {
-    global portorder
     box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
     label $name FreeSans 0.3 0 0 0 c $layer
-    port $name make [expr {[lsearch $portorder $name] + 1}]
+    port $name make [expr {[lsearch $::portorder $name] + 1}]
     port $name use [expr {$name in {VDD VSS} ? "power" : "signal"}]
 }
 
-# devices by role: D(role,key) holds type, w (one finger), l, nf, centre x, y and bounds
-proc place {role x y} {
-    global D S
-    lassign $S($role) name type wall l nf
-    set w [expr {$wall / double($nf)}]
+# label that keeps an inner net's name in the extracted netlist
+proc label_net {name layer x y} {
+    box values [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
+    label $name FreeSans 0.2 0 0 0 c $layer
+}
+
+# devices: D(name,key) holds type, w (one finger), l, nf, centre x, y and bounds
+proc gen {name type args} {
     box values 0 0 0 0
-    # The kit's MIM generator stops at 30 um a side. Cc and the assist cap are single
-    # devices in the schematic and the rule deck sets no upper size, so the limit is lifted.
-    if {[string match cap* $type]} {
-        magic::gencell sky130::sky130_fd_pr__$type $name w $wall l $l wmax 100 lmax 100
-    } elseif {[string match res* $type]} {
-        magic::gencell sky130::sky130_fd_pr__$type $name l $l guard 0
-    } else {
-        magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0
-    }
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
+}
+
+proc center {name x y} {
+    global D
     select cell $name
     lassign [box values] x1 y1 x2 y2
     move to [q [expr {$x - ($x2 - $x1) / 2.0}]]um [q [expr {$y - ($y2 - $y1) / 2.0}]]um
     select cell $name
     lassign [box values] x1 y1 x2 y2
     select clear
-    array set D [list $role,type $type $role,w $w $role,l $l $role,nf $nf \
-        $role,x [expr {($x1 + $x2) / 2.0}] $role,y [expr {($y1 + $y2) / 2.0}] \
-        $role,x1 $x1 $role,y1 $y1 $role,x2 $x2 $role,y2 $y2]
-
-    # Below L = 0.4 um a lone gate contact's met1 is under the least area, so both
-    # rows of a device's gate contacts are joined (the mirror array has dummy gates).
-    if {[string match ?fet* $type] && $l < 0.4 && $role ne "array"} {
-        gate $role t 0 [expr {$nf - 1}]
-        gate $role b 0 [expr {$nf - 1}]
-    }
+    array set D [list $name,x [expr {($x1 + $x2) / 2.0}] $name,y [expr {($y1 + $y2) / 2.0}] \
+        $name,x1 $x1 $name,y1 $y1 $name,x2 $x2 $name,y2 $y2]
 }
 
-proc pitch {role} {expr {$::D($role,l) + 0.29}}
-proc col {role k} {expr {$::D($role,x) + ($k - $::D($role,nf) / 2.0) * [pitch $role]}}
-proc finger {role f} {expr {[col $role $f] + [pitch $role] / 2.0}}
-proc ptype {role} {string match p* $::D($role,type)}
-proc padoff {role} {expr {$::D($role,w) / 2.0 + ([ptype $role] ? 0.32 : 0.275)}}
-
-# met2 bar over one half of a device (lo, hi, all), joined to its columns by via1
-proc bar {role half cols {x1 ""} {x2 ""}} {
+# transistor of nf fingers, each w wide, centred on (x, y)
+proc mos {name type w l nf x y} {
     global D
-    set y $D($role,y)
-    set h [expr {$D($role,w) / 2.0}]
-    switch $half {
-        lo  {set ya [expr {$y - $h + 0.1}]; set yb [expr {$y - 0.15}]}
-        hi  {set ya [expr {$y + 0.15}]; set yb [expr {$y + $h - 0.1}]}
-        all {set ya [expr {$y - $h + min(0.1, $h - 0.18)}]; set yb [expr {$y + $h - min(0.1, $h - 0.18)}]}
-    }
-    set xs {}
-    foreach k $cols {
-        set x [col $role $k]
-        lappend xs $x
-        via 1 [expr {$x - 0.13}] [expr {$ya + 0.03}] [expr {$x + 0.13}] [expr {$yb - 0.03}]
-    }
-    if {$x1 eq ""} {set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]}
-    if {$x2 eq ""} {set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]}
-    rect m2 $x1 $ya $x2 $yb
-    return [list $ya $yb]
+    gen $name $type w $w l $l nf $nf guard 0
+    center $name $x $y
+    array set D [list $name,type $type $name,w $w $name,l $l $name,nf $nf]
 }
 
-# met1 bar over the gate contacts of fingers f1..f2 on the top (t) or bottom (b)
-proc gate {role side f1 f2 {x1 ""} {x2 ""}} {
+# Cc and the other caps are single devices in the schematics and the rule deck sets no
+# upper size, so the generator's 30 um limit is lifted.
+proc mim {name w l x y} {
+    gen $name cap_mim_m3_1 w $w l $l wmax 100 lmax 100
+    center $name $x $y
+}
+
+# res_high_po of n straight segments in series, each l/n long, side by side (the match
+# merges them); both ends come out at the top when n is even
+proc res {name l n x ybottom} {
+    global D
+    set seg [expr {$l / double($n)}]
+    gen $name res_high_po_0p35 l $seg nx $n guard 0
+    center $name $x [expr {$ybottom + $seg / 2.0 + 2.28}]
+    set pitch 0.83
+    set yc $D($name,y)
+    set yh [expr {$seg / 2.0 + 1.0}]
+    array set D [list $name,n $n $name,pitch $pitch $name,yt [expr {$yc + $yh}] $name,yb [expr {$yc - $yh}]]
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set x1 [rcol $name $k]
+        set y [expr {$k % 2 ? $D($name,yt) : $D($name,yb)}]
+        rect m1 [expr {$x1 - 0.125}] [expr {$y - 0.3}] [expr {$x1 + $pitch + 0.125}] [expr {$y + 0.3}]
+    }
+}
+proc rcol {name k} {expr {$::D($name,x) + ($k - ($::D($name,n) - 1) / 2.0) * $::D($name,pitch)}}
+
+# resistor end to a track: k is the segment, side t or b
+proc rend {name k side key} {
+    set x [rcol $name $k]
+    set y [expr {$side eq "t" ? $::D($name,yt) : $::D($name,yb)}]
+    on [netof $key] {
+        lappend ::shapes [list m1 $::net [expr {$x - 0.125}] [expr {$y - 1.0}] [expr {$x + 0.125}] [expr {$y + 1.0}]]
+        vpt 1 $x $y
+        drop $key $x $y
+    }
+}
+
+proc pitch {dev} {expr {$::D($dev,l) + 0.29}}
+proc col {dev k} {expr {$::D($dev,x) + ($k - $::D($dev,nf) / 2.0) * [pitch $dev]}}
+proc finger {dev f} {expr {[col $dev $f] + [pitch $dev] / 2.0}}
+proc ptype {dev} {string match p* $::D($dev,type)}
+proc padoff {dev} {expr {$::D($dev,w) / 2.0 + ([ptype $dev] ? 0.32 : 0.275)}}
+proc top {dev} {expr {$::D($dev,y) + $::D($dev,w) / 2.0}}
+proc bottom {dev} {expr {$::D($dev,y) - $::D($dev,w) / 2.0}}
+proc width {nf l} {expr {$nf * ($l + 0.29) + 0.29}}
+
+# via1 tile on column k near its top (t) or bottom (b) end, under the current net;
+# returns the tile's outer end
+proc cvia {dev k side} {
+    global D
+    set x [col $dev $k]
+    set y $D($dev,y)
+    set h [expr {$D($dev,w) / 2.0}]
+    set len [expr {min(1.0, 2 * $h - 0.26)}]
+    if {$side eq "t"} {
+        set y2 [expr {$y + $h - 0.13}]
+        set y1 [expr {$y2 - $len}]
+        set end $y2
+    } else {
+        set y1 [expr {$y - $h + 0.13}]
+        set y2 [expr {$y1 + $len}]
+        set end $y1
+    }
+    via 1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    lappend ::shapes [list m1 $::net [expr {$x - 0.13}] [expr {$y - $h}] [expr {$x + 0.13}] [expr {$y + $h}]]
+    return $end
+}
+
+# met1 bar over the gate contacts of fingers f1..f2 on the top (t) or bottom (b);
+# returns the height where a via lands on it
+proc gbar {dev side f1 f2 {x1 ""} {x2 ""}} {
     global D
     set s [expr {$side eq "t" ? 1 : -1}]
-    set yc [expr {$D($role,y) + $s * [padoff $role]}]
-    set hw [expr {$D($role,l) / 2.0 - 0.02}]
-    if {$x1 eq ""} {set x1 [expr {[finger $role $f1] - $hw}]}
-    if {$x2 eq ""} {set x2 [expr {[finger $role $f2] + $hw}]}
+    set yc [expr {$D($dev,y) + $s * [padoff $dev]}]
+    set hw [expr {$D($dev,l) / 2.0 - 0.02}]
+    if {$x1 eq ""} {set x1 [expr {[finger $dev $f1] - $hw}]}
+    if {$x2 eq ""} {set x2 [expr {[finger $dev $f2] + $hw}]}
     rect m1 $x1 [expr {$yc - 0.115}] $x2 [expr {$yc + 0.115}]
     rect m1 $x1 [expr {$yc + $s * 0.115}] $x2 [expr {$yc + $s * 0.215}]
     return [expr {$yc + $s * 0.05}]
 }
 
-# tracks: met1 lines in the routing channels, reached by met2 risers
-proc hit {name x} {
-    vpt 1 $x $::T($name)
-    lappend ::TX($name) $x
-}
-proc drop {name x y {from m2}} {
-    lappend ::risers [list $name $x $y $::T($name)]
-    if {$from eq "m1"} {vpt 1 $x $y}
-    wire m2 $x $y $x $::T($name)
-    hit $name $x
+# tracks: met1 lines in the routing channels, keyed CHANNEL:NET (a second track of one
+# net in a channel is NET#2), reached by met2 risers; tap strips are keyed the same way
+proc netof {key} {regsub {#.*} [lindex [split $key :] 1] {}}
+
+proc channel {ch y names} {
+    foreach name $names {
+        set ::T($ch:$name) $y
+        set y [expr {$y + 0.7}]
+    }
+    return [expr {$y - 0.7}]
 }
 
-# two risers must not share a column where their spans overlap, nor two of one net
-# end on one track a via apart
-proc check_risers {} {
-    foreach a $::risers {
-        lassign $a na xa ya1 ya2
-        foreach b $::risers {
-            lassign $b nb xb yb1 yb2
-            set dx [expr {abs($xa - $xb)}]
-            set overlap [expr {min(max($ya1, $ya2), max($yb1, $yb2)) - max(min($ya1, $ya2), min($yb1, $yb2))}]
-            if {$dx < 0.45 && (($na ne $nb && $overlap > 0) || ($na eq $nb && $dx > 0.001 && $overlap >= 0))} {
-                error "risers of $na and $nb meet near x = $xa"
+proc drop {key x y} {
+    on [netof $key] {
+        wire m2 $x $y $x $::T($key)
+        vpt 1 $x $::T($key)
+    }
+    lappend ::TX($key) $x
+}
+
+# column k of a device to a track or strip, from its top (t) or bottom (b) end
+proc rise {dev k side key} {
+    on [netof $key] {drop $key [col $dev $k] [cvia $dev $k $side]}
+}
+
+# gate bar over fingers f1..f2 and a riser from it at finger f (or at x) to a track
+proc gate {dev side f1 f2 key {f ""} {x ""}} {
+    on [netof $key] {
+        set y [gbar $dev $side $f1 $f2]
+        if {$x eq ""} {set x [finger $dev [expr {$f eq "" ? $f1 : $f}]]}
+        vpt 1 $x $y
+        drop $key $x $y
+    }
+}
+
+# met2 link between column k1 of one device and column k2 of another at the same x
+proc link {name d1 k1 s1 d2 k2 s2} {
+    on $name {
+        set y1 [cvia $d1 $k1 $s1]
+        set y2 [cvia $d2 $k2 $s2]
+        wire m2 [col $d1 $k1] $y1 [col $d1 $k1] $y2
+    }
+}
+
+# via where a riser of the current net crosses a bar of that net
+proc tie {name x y} {on $name {vpt 1 $x $y}}
+
+# tap strip of kind p or n registered as a track of its net
+proc strip {kind key x1 x2 y} {
+    on [netof $key] {tap $kind $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]}
+    set ::T($key) $y
+    set ::STRIP($key) [list $x1 $x2]
+}
+
+# A net with pieces in more than one channel (or a strip, or a cap's via stack) is joined
+# by a vertical met2 spine in the margin at the left edge, or at the right edge where
+# SIDE(net) says so. Power spines also drop onto their met3 rail.
+proc spines {} {
+    global T TX STRIP SPX SIDE G PT
+    set pieces {}
+    foreach key [array names T] {
+        if {[info exists TX($key)] || [info exists STRIP($key)]} {
+            dict lappend pieces [netof $key] $key
+        }
+    }
+    foreach name [array names PT] {dict lappend pieces $name {}}
+    set left 0
+    set right 0
+    foreach name [lsort [dict keys $pieces]] {
+        set keys [lsearch -all -inline -not [dict get $pieces $name] {}]
+        set n [expr {[llength $keys] + [llength [lsort -unique [expr {[info exists PT($name)] ? $PT($name) : {}}]]]}]
+        if {$n < 2 && $name ni {VDD VSS}} continue
+        if {[info exists SIDE($name)] && $SIDE($name) eq "right"} {
+            set SPX($name) [expr {$G(width) - 1.0 - 0.6 * $right}]
+            incr right
+        } else {
+            set SPX($name) [expr {1.0 + 0.6 * $left}]
+            incr left
+        }
+        set x $SPX($name)
+        set ys {}
+        foreach key $keys {
+            lappend ys $T($key)
+            on $name {vpt 1 $x $T($key)}
+            lappend TX($key) $x
+        }
+        if {[info exists PT($name)]} {lappend ys {*}$PT($name)}
+        if {$name eq $G(rlo)} {lappend ys 1.5; on $name {vpt 2 $x 1.5}}
+        if {$name eq $G(rhi)} {lappend ys $G(yrail); on $name {vpt 2 $x $G(yrail)}}
+        on $name {wire m2 $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]}
+    }
+    if {$left * 0.6 + 1.0 > $G(margin) - 0.6} {error "$left spines do not fit in the left margin"}
+}
+
+# each track runs between its outermost risers; a port's first track runs on to the left edge
+proc tracks {} {
+    global T TX STRIP G
+    foreach key [lsort [array names TX]] {
+        set name [netof $key]
+        set x1 [expr {[tcl::mathfunc::min {*}$TX($key)] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$TX($key)] + 0.3}]
+        if {$name in $::portorder && $name ni {OUT VDD VSS} && ![info exists G(port,$name)]} {
+            set G(port,$name) $key
+            set x1 0
+            label_port $name m1 0 [expr {$T($key) - 0.16}] 0.5 [expr {$T($key) + 0.16}]
+        }
+        if {[info exists STRIP($key)]} {
+            lassign $STRIP($key) s1 s2
+            if {$x1 < $s1} {on $name {wire m1 $x1 $T($key) $s1 $T($key) 0.32}}
+            if {$x2 > $s2} {on $name {wire m1 $s2 $T($key) $x2 $T($key) 0.32}}
+        } else {
+            on $name {wire m1 $x1 $T($key) $x2 $T($key) 0.32}
+        }
+    }
+}
+
+# Shapes of different nets on one metal must neither touch nor come within its spacing.
+proc check_shorts {} {
+    set space {m1 0.14 m2 0.14 m3 0.3 m4 0.3}
+    set i 0
+    foreach s $::shapes {
+        lassign $s layer name x1 y1 x2 y2
+        for {set bx [expr {int(floor($x1 / 8.0))}]} {$bx <= int(floor($x2 / 8.0))} {incr bx} {
+            for {set by [expr {int(floor($y1 / 8.0))}]} {$by <= int(floor($y2 / 8.0))} {incr by} {
+                lappend bin($layer,$bx,$by) $i
+            }
+        }
+        incr i
+    }
+    set found {}
+    foreach key [array names bin] {
+        set d [dict get $space [lindex [split $key ,] 0]]
+        set list $bin($key)
+        set n [llength $list]
+        for {set a 0} {$a < $n} {incr a} {
+            lassign [lindex $::shapes [lindex $list $a]] la na ax1 ay1 ax2 ay2
+            for {set b [expr {$a + 1}]} {$b < $n} {incr b} {
+                lassign [lindex $::shapes [lindex $list $b]] lb nb bx1 by1 bx2 by2
+                if {$na eq $nb} continue
+                set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+                set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+                set gap [expr {$dx < 0 ? $dy : ($dy < 0 ? $dx : hypot($dx, $dy))}]
+                if {$gap < $d - 0.001} {
+                    lappend found "$la $na and $nb ([format %.3f $gap] um) near [format %.2f $ax1],[format %.2f $ay1]"
+                }
             }
         }
     }
-}
-
-# each track runs between its outermost risers, port tracks on to the left edge
-proc tracks {} {
-    global T TX G
-    foreach name [array names TX] {
-        if {$name in {rlo rhi rtop}} continue
-        set x1 [expr {[tcl::mathfunc::min {*}$TX($name)] - 0.3}]
-        set x2 [expr {[tcl::mathfunc::max {*}$TX($name)] + 0.3}]
-        if {[info exists G(port,$name)]} {
-            set x1 0
-            label_port $G(port,$name) m1 0 [expr {$T($name) - 0.16}] 0.5 [expr {$T($name) + 0.16}]
-        }
-        wire m1 $x1 $T($name) $x2 $T($name) 0.32
-    }
+    set found [lsort -unique $found]
+    if {[llength $found]} {error "[llength $found] shapes of different nets too close:\n  [join [lrange $found 0 30] "\n  "]"}
 }
 
 # strap record for the strap budget: path, element, layer, parallel count, length, width,
@@ -291,74 +387,85 @@ proc cuts {n extent} {
 
 # output mirror in one row: the input unit in the middle, five output units on each
 # side, two dummies at each end with every terminal on the rail
-proc mirror {xc} {
-    global D S G
-    lassign $S(out) name type wall l fu
+proc mirror {xc name type w l fu} {
+    global D G
     if {$fu % 2} {error "mirror units need an even number of fingers, so that units meet on sources"}
-    set w [expr {$wall / double($fu)}]
     set nf [expr {11 * $fu + 4}]
-    set S(array) [list [lindex $S(in) 0]_$name $type [expr {$w * $nf}] $l $nf]
     set h [expr {$w / 2.0}]
     set ya [expr {$h + 4.7}]
-    place array $xc $ya
+    mos $name $type $w $l $nf $xc $ya
     set lo [expr {$ya - $h + 0.1}]
     set hi [expr {$ya + $h - 0.1}]
     set first [expr {2 + 5 * $fu}]
     set top [expr {$ya + $h + 1.0}]
+    set rail $G(rlo)
 
     # column stacks: drains up to the OUT strap, sources down to the rail strap
     set inputs {}
     for {set k 0} {$k <= $nf} {incr k} {
-        set x [col array $k]
-        via 1 [expr {$x - 0.13}] $lo [expr {$x + 0.13}] $hi
+        set x [col $name $k]
         if {$k < 2 || $k > $nf - 2 || $k % 2 == 0} {
-            via 2 [expr {$x - 0.14}] $lo [expr {$x + 0.14}] [expr {$ya - 0.3}]
+            on $rail {
+                via 1 [expr {$x - 0.13}] $lo [expr {$x + 0.13}] $hi
+                via 2 [expr {$x - 0.14}] $lo [expr {$x + 0.14}] [expr {$ya - 0.3}]
+            }
         } elseif {$k > $first && $k < $first + $fu} {
+            on $G(x) {via 1 [expr {$x - 0.13}] $lo [expr {$x + 0.13}] $hi}
             lappend inputs $x
         } else {
-            via 2 [expr {$x - 0.14}] [expr {$ya + 0.3}] [expr {$x + 0.14}] $hi
+            on OUT {
+                via 1 [expr {$x - 0.13}] $lo [expr {$x + 0.13}] $hi
+                via 2 [expr {$x - 0.14}] [expr {$ya + 0.3}] [expr {$x + 0.14}] $hi
+            }
         }
     }
 
     # input drains joined above the gate bar; the sense tap is the next drain column
-    foreach x $inputs {rect m2 [expr {$x - 0.14}] $hi [expr {$x + 0.14}] [expr {$top + 0.14}]}
-    rect m2 [expr {[lindex $inputs 0] - 0.14}] [expr {$top - 0.14}] \
-        [expr {[lindex $inputs end] + 0.14}] [expr {$top + 0.14}]
+    on $G(x) {
+        foreach x $inputs {rect m2 [expr {$x - 0.14}] $hi [expr {$x + 0.14}] [expr {$top + 0.14}]}
+        rect m2 [expr {[lindex $inputs 0] - 0.14}] [expr {$top - 0.14}] \
+            [expr {[lindex $inputs end] + 0.14}] [expr {$top + 0.14}]
+    }
     set G(xrise) [lindex $inputs end]
-    set G(srise) [col array [expr {$first - 1}]]
-    set G(grise) [finger array 3]
+    set G(srise) [col $name [expr {$first - 1}]]
+    set G(grise) [finger $name 3]
     set G(ytop) $top
     set G(yhi) $hi
 
     # gate bar on the top contacts; dummy gates to the rail through the end columns
-    set G(ygate) [gate array t 2 [expr {$nf - 3}]]
+    set G(ygate) [on $G(g) {gbar $name t 2 [expr {$nf - 3}]}]
     foreach {f k} [list 0 0 [expr {$nf - 2}] $nf] {
-        set x [col array $k]
-        set xa [expr {$k == 0 ? $x - 0.2 : [finger array $f] - $D(array,l) / 2.0 + 0.02}]
-        set xb [expr {$k == 0 ? [finger array 1] + $D(array,l) / 2.0 - 0.02 : $x + 0.2}]
-        set yb [gate array b $f [expr {$f + 1}] $xa $xb]
-        vpt 1 $x $yb
-        rect m2 [expr {$x - 0.13}] $yb [expr {$x + 0.13}] $lo
+        set x [col $name $k]
+        set xa [expr {$k == 0 ? $x - 0.2 : [finger $name $f] - $l / 2.0 + 0.02}]
+        set xb [expr {$k == 0 ? [finger $name 1] + $l / 2.0 - 0.02 : $x + 0.2}]
+        on $rail {
+            set yb [gbar $name b $f [expr {$f + 1}] $xa $xb]
+            vpt 1 $x $yb
+            rect m2 [expr {$x - 0.13}] $yb [expr {$x + 0.13}] $lo
+        }
     }
 
     # rail tap under the row, and the well of a pfet array
-    set ax1 [expr {[col array 0] - 0.6}]
-    set ax2 [expr {[col array $nf] + 0.6}]
+    set ax1 [expr {[col $name 0] - 0.6}]
+    set ax2 [expr {[col $name $nf] + 0.6}]
     set yt [expr {$ya - $h - 1.1}]
-    tap $G(kind_lo) [expr {$ax1 + 0.2}] [expr {$yt - 0.205}] [expr {$ax2 - 0.2}] [expr {$yt + 0.205}]
-    via 1 [expr {$ax1 + 0.5}] [expr {$yt - 0.13}] [expr {$ax2 - 0.5}] [expr {$yt + 0.13}]
-    via 2 [expr {$ax1 + 0.5}] [expr {$yt - 0.14}] [expr {$ax2 - 0.5}] [expr {$yt + 0.14}]
-    if {[ptype array]} {
-        rect nwell [expr {$ax1 - 0.6}] [expr {$yt - 0.6}] [expr {$ax2 + 0.6}] [expr {$ya + [padoff array] + 0.6}]
+    on $rail {
+        tap [expr {[ptype $name] ? "n" : "p"}] [expr {$ax1 + 0.2}] [expr {$yt - 0.205}] [expr {$ax2 - 0.2}] [expr {$yt + 0.205}]
+        via 1 [expr {$ax1 + 0.5}] [expr {$yt - 0.13}] [expr {$ax2 - 0.5}] [expr {$yt + 0.13}]
+        via 2 [expr {$ax1 + 0.5}] [expr {$yt - 0.14}] [expr {$ax2 - 0.5}] [expr {$yt + 0.14}]
+    }
+    if {[ptype $name]} {
+        rect nwell [expr {$ax1 - 0.6}] [expr {$yt - 0.6}] [expr {$ax2 + 0.6}] [expr {$ya + [padoff $name] + 0.6}]
     }
 
     # straps: rail in met3 below the row centre, OUT in met3 above it and in met4 over all
-    rect m3 $ax1 0 $ax2 [expr {$ya - 0.25}]
-    rect m3 $ax1 [expr {$ya + 0.25}] $ax2 $top
-    rect m4 $ax1 0 $ax2 $top
-    via 3 [expr {$ax1 + 0.2}] [expr {$ya + 0.45}] [expr {$ax2 - 0.2}] [expr {$top - 0.2}]
+    on $rail {rect m3 $ax1 0 $ax2 [expr {$ya - 0.25}]}
+    on OUT {
+        rect m3 $ax1 [expr {$ya + 0.25}] $ax2 $top
+        rect m4 $ax1 0 $ax2 $top
+        via 3 [expr {$ax1 + 0.2}] [expr {$ya + 0.45}] [expr {$ax2 - 0.2}] [expr {$top - 0.2}]
+    }
     label_port OUT m4 $ax1 0 $ax2 0.5
-    label_port $G(rlo) m3 $ax1 0 $ax2 0.5
     set G(ax1) $ax1
     set G(ax2) $ax2
 
@@ -374,417 +481,370 @@ proc mirror {xc} {
     strap OUT via3 via3 [expr {[cuts 3 [expr {$wid - 0.4}]] * [cuts 3 $band]}] - - 1 0
     strap OUT plate m4 1 $band $wid 1 1
     strap OUT plate m4 1 [expr {$ya + 0.45}] $wid 1 0
-    strap $G(rlo) mcon mcon [expr {[cuts m [expr {$w - 0.12}]] * $ns}] - - 1.1 0
-    strap $G(rlo) via1 via1 [expr {[cuts 1 [expr {$hi - $lo}]] * $ns}] - - 1.1 0
-    strap $G(rlo) column m2 $ns $h 0.26 0.55 1
-    strap $G(rlo) via2 via2 [expr {[cuts 2 [expr {$ya - 0.3 - $lo}]] * $ns}] - - 1.1 0
-    strap $G(rlo) strap m3 1 [expr {$ya - 0.3 - $lo}] $wid 1.1 1
-    strap $G(rlo) strap m3 1 $lo $wid 1.1 0
+    strap $rail mcon mcon [expr {[cuts m [expr {$w - 0.12}]] * $ns}] - - 1.1 0
+    strap $rail via1 via1 [expr {[cuts 1 [expr {$hi - $lo}]] * $ns}] - - 1.1 0
+    strap $rail column m2 $ns $h 0.26 0.55 1
+    strap $rail via2 via2 [expr {[cuts 2 [expr {$ya - 0.3 - $lo}]] * $ns}] - - 1.1 0
+    strap $rail strap m3 1 [expr {$ya - 0.3 - $lo}] $wid 1.1 1
+    strap $rail strap m3 1 $lo $wid 1.1 0
 }
 
-proc hh {role} {
-    lassign $::S($role) name type wall l nf
-    expr {$wall / double($nf) / 2.0 + 0.5}
-}
-proc evens {role} {
-    set c {}
-    for {set k 0} {$k <= $::D($role,nf)} {incr k 2} {lappend c $k}
-    return $c
-}
-proc odds {role} {
-    set c {}
-    for {set k 1} {$k <= $::D($role,nf)} {incr k 2} {lappend c $k}
-    return $c
-}
-proc mid {pair} {expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}}
-
-# follower and shifter side by side, each in a well of its own with the body on its source
-proc iso {xa yc} {
-    global D S G
-    lassign $S(shift) name type wall l nf
-    set w [expr {$wall / double($nf)}]
-    set bw [expr {$nf * ($l + 0.29) + 0.29}]
-    set nwell [string match p* $type]
-    set d [expr {$bw / 2.0 + 1.31 + ($nwell ? 0.7 : 0.44)}]
-    place shift [expr {$xa - $d}] $yc
-    place follow [expr {$xa + $d}] $yc
-    set hd [expr {$w / 2.0 + 0.44}]
-    set yi1 [expr {$yc - $hd - 1.1}]
-    set yi2 [expr {$yc + $hd + 0.4}]
-    set tk [expr {$nwell ? "n" : "p"}]
-    foreach r {shift follow} {
-        set xc $D($r,x)
-        set xi1 [expr {$xc - $bw / 2.0 - 1.31}]
-        set xi2 [expr {$xc + $bw / 2.0 + 1.31}]
-        set xt1 [expr {$xc - $bw / 2.0 - 0.605}]
-        set xt2 [expr {$xc + $bw / 2.0 + 0.605}]
-        foreach x [list $xt1 $xt2] {
-            tap $tk [expr {$x - 0.205}] [expr {$yc - $w / 2.0}] [expr {$x + 0.205}] [expr {$yc + $w / 2.0}]
-        }
-        set yt [expr {$yc - $hd - 0.55}]
-        tap $tk [expr {$xt1 - 0.205}] [expr {$yt - 0.205}] [expr {$xt2 + 0.205}] [expr {$yt + 0.205}]
-        set sx1 [expr {$xt1 - 0.2}]
-        set sx2 [expr {$xt2 + 0.2}]
-        if {$r eq "follow"} {set sx1 [expr {min($sx1, $G(xrise) - 0.2)}]}
-        set G($r,s) [bar $r lo [evens $r] $sx1 $sx2]
-        lassign $G($r,s) ya yb
-        foreach x [list $xt1 $xt2] {via 1 [expr {$x - 0.13}] [expr {$ya + 0.03}] [expr {$x + 0.13}] [expr {$yb - 0.03}]}
-        set G($r,d) [bar $r hi [odds $r]]
-        if {$nwell} {rect nwell $xi1 $yi1 $xi2 $yi2}
-        set G($r,xi1) $xi1
-        set G($r,xi2) $xi2
-    }
-    set G(ygn) [gate shift t 0 [expr {$nf - 1}] "" [expr {[finger follow [expr {$nf - 1}]] + $l / 2.0 - 0.02}]]
-
-    # deep n-well under both, its n-well ring and the divider tied high
-    set x1 $G(shift,xi1)
-    set x2 $G(follow,xi2)
-    if {$nwell} {
-        set G(iso) [list $x1 $yi1 $x2 $yi2]
-        return
-    }
-    rect dnwell [expr {$x1 - 1.03}] [expr {$yi1 - 1.03}] [expr {$x2 + 1.03}] [expr {$yi2 + 1.03}]
-    rect nwell [expr {$x1 - 1.43}] [expr {$yi1 - 1.43}] $x1 [expr {$yi2 + 1.43}]
-    rect nwell $x2 [expr {$yi1 - 1.43}] [expr {$x2 + 1.43}] [expr {$yi2 + 1.43}]
-    rect nwell $x1 [expr {$yi1 - 1.43}] $x2 $yi1
-    rect nwell $x1 $yi2 $x2 [expr {$yi2 + 1.43}]
-    rect nwell $G(shift,xi2) $yi1 $G(follow,xi1) $yi2
-    set G(ytap) [expr {$yi2 + 0.715}]
-    tap n [expr {$x1 - 0.9}] [expr {$G(ytap) - 0.205}] [expr {$x2 + 0.9}] [expr {$G(ytap) + 0.205}]
-    set G(iso) [list [expr {$x1 - 1.43}] [expr {$yi1 - 1.43}] [expr {$x2 + 1.43}] [expr {$yi2 + 1.43}]]
+# mirror taps into channel 1: gate, input drains, and the Kelvin sense column
+proc mirror_taps {} {
+    global G
+    on $G(g) {vpt 1 $G(grise) $G(ygate)}
+    drop c1:$G(g) $G(grise) $G(ygate)
+    drop c1:$G(x) $G(xrise) $G(ytop)
+    drop c1:OUT $G(srise) [expr {$G(yhi) - 0.3}]
 }
 
-proc half {cell} {
-    global sizes ports S D G T TX straps portorder risers
-    array unset S; array unset D; array unset G; array unset T; array unset TX
-    set straps {}
-    set risers {}
-    foreach {role name type wall l nf} $sizes($cell) {set S($role) [list $name $type $wall $l $nf]}
-    array set G $ports($cell)
-    set kl [expr {[string match p* [lindex $S(out) 1]] ? "n" : "p"}]
-    set G(kind_lo) $kl
-    set portorder [list OUT $G(x) $G(f) $G(g) AN AG VBN VBNC VBP VBPC VDD VSS]
-    load $cell -force
-    set xa 66.0
-    mirror $xa
 
-    # channel 1: mirror gate, mirror input, sense tap, sink bias; band B's rail tap on top
-    set y [expr {$G(ytop) + 0.6}]
-    foreach name {g x s bsink} {set T($name) $y; set y [expr {$y + 0.7}]}
-    set T(rlo) [expr {$y + 0.2}]
+# ---------------------------------------------------------------------------------------
+# half_p
+# ---------------------------------------------------------------------------------------
 
-    # band B: the isolated pair over the array centre, bias stacks to its left,
-    # assist pair and its tails to its right
-    set hb1 [tcl::mathfunc::max {*}[lmap r {dsink rsink fsink gsink tail1} {hh $r}]]
-    set hb2 [tcl::mathfunc::max {*}[lmap r {dcasc rcasc fcasc gcasc pair1a} {hh $r}]]
-    set yb1 [expr {$T(rlo) + 0.75 + $hb1}]
-    set yb2 [expr {$yb1 + $hb1 + 1.0 + $hb2}]
-    set hs [expr {[lindex $S(shift) 2] / double([lindex $S(shift) 4]) / 2.0 + 0.84}]
-    set yi [expr {max(($yb1 + $yb2) / 2.0, $T(bsink) + 2.2 + $hs)}]
-    iso $xa $yi
-    lassign $G(iso) ix1 iy1 ix2 iy2
-
-    set x [expr {$ix1 - 2.2}]
-    foreach {casc sink} {dcasc dsink rcasc rsink fcasc fsink gcasc gsink} {
-        set wd [expr {[lindex $S($sink) 3] + 0.58}]
-        set x [expr {$x - $wd / 2.0}]
-        place $sink $x $yb1
-        place $casc $x $yb2
-        set x [expr {$x - $wd / 2.0 - 1.4}]
-    }
-    set xb1 [expr {min($x - 0.6, $G(ax1) - 1.5)}]
-    # the assist pair clears band C's long copies, so its loads can sit over it
-    set x 5.0
-    foreach r {diode feed copy1 copy2} {
-        set x [expr {$x + [lindex $S($r) 4] * ([lindex $S($r) 3] + 0.29) + 2.29}]
-    }
-    set x [expr {max($ix2 + 2.2, $x + 1.0)}]
-    foreach r {pair1a pair2 pair1b} {
-        set wd [expr {[lindex $S($r) 4] * ([lindex $S($r) 3] + 0.29) + 0.29}]
-        place $r [expr {$x + $wd / 2.0}] $yb2
-        set x [expr {$x + $wd + 1.4}]
-    }
-    foreach r {tail1 tail2 tail3 tail4} {
-        set wd [expr {[lindex $S($r) 3] + 0.58}]
-        place $r [expr {$x + $wd / 2.0}] $yb1
-        set x [expr {$x + $wd + 1.4}]
-    }
-    set xb2 [expr {max($x - 0.8, $G(ax2) + 1.5)}]
-    set G(xb2) $xb2
-
-    # band B rail taps on both sides of the isolated pair, down to the mirror rail
-    tap $kl $xb1 [expr {$T(rlo) - 0.205}] [expr {$ix1 - 1.8}] [expr {$T(rlo) + 0.205}]
-    tap $kl [expr {$ix2 + 1.8}] [expr {$T(rlo) - 0.205}] $xb2 [expr {$T(rlo) + 0.205}]
-    foreach xr [list [expr {$xb1 + 0.5}] [expr {$xb2 - 0.5}]] {
-        drop rlo $xr 1.5
-        vpt 2 $xr 1.5
-    }
-    if {$kl eq "n"} {
-        set yw [expr {$yb2 + $hb2 + 0.3}]
-        rect nwell [expr {$xb1 - 0.4}] [expr {$T(rlo) - 0.6}] [expr {$ix1 - 1.5}] $yw
-        rect nwell [expr {$ix2 + 1.5}] [expr {$T(rlo) - 0.6}] [expr {$xb2 + 0.4}] $yw
-    }
-
-    # bias stacks: sink source to the rail, cascode source on the sink drain
-    foreach {casc sink} {dcasc dsink rcasc rsink fcasc fsink gcasc gsink} {
-        set b [bar $sink all 0]
-        wire m2 [col $sink 0] [lindex $b 0] [col $sink 0] $T(rlo)
-        vpt 1 [col $sink 0] $T(rlo)
-        set b1 [bar $sink all 1]
-        set b2 [bar $casc all 1]
-        wire m2 [col $sink 1] [lindex $b1 1] [col $sink 1] [lindex $b2 0]
-        drop bsink $D($sink,x) [gate $sink b 0 0] m1
-        set G($casc,d) [bar $casc all 0]
-    }
-    set G(ybcasc) [gate dcasc t 0 0 0.0]
-
-    # assist pair: tail on the sources, gates from channel 1, drains up to channel 2
-    foreach r {pair1a pair2 pair1b} {
-        set G($r,s) [bar $r lo [evens $r]]
-        set G($r,d) [bar $r hi [odds $r]]
-    }
-    set xt [expr {[col tail4 1] + 0.2}]
-    rect m2 [col pair1a 0] [lindex $G(pair1a,s) 0] $xt [lindex $G(pair1a,s) 1]
-    foreach {r net} {pair1a x pair2 s pair1b x} {
-        drop $net $D($r,x) [gate $r b 0 [expr {$D($r,nf) - 1}]] m1
-    }
-    foreach r {tail1 tail2 tail3 tail4} {
-        set b [bar $r all 0]
-        wire m2 [col $r 0] [lindex $b 0] [col $r 0] $T(rlo)
-        vpt 1 [col $r 0] $T(rlo)
-        set b [bar $r all 1]
-        wire m2 [col $r 1] [lindex $b 1] [col $r 1] [lindex $G(pair1a,s) 0]
-        drop bsink $D($r,x) [gate $r b 0 0] m1
-    }
-
-    # taps from the mirror: gate, input drains and the sense column
-    drop g $G(grise) $G(ygate) m1
-    wire m2 $G(srise) [expr {$G(yhi) - 0.3}] $G(srise) [mid $G(shift,s)]
-    hit s $G(srise)
-    wire m2 $G(xrise) $G(ytop) $G(xrise) [mid $G(follow,s)]
-    hit x $G(xrise)
-    label_port $G(bcasc) m1 0 [expr {$G(ybcasc) - 0.1}] 0.5 [expr {$G(ybcasc) + 0.1}]
-    foreach {name port} [list g $G(g) x $G(x) bsink $G(bsink) f $G(f) an AN ag AG bpull $G(bpull) bfree $G(bfree)] {
-        set G(port,$name) $port
-    }
-
-    set G(yrail) [expr {$G(ytop) + 1.4 + [lindex $S(cc) 3] + 0.4 + 1.3}]
-    upper
-    check_risers
-    tracks
-    caps
-}
-
-# channel 2 and band C: the rail-side copies, the fold, the assist's loads, the resistors
-proc upper {} {
-    global D S G T
-    set kh [expr {$G(kind_lo) eq "p" ? "n" : "p"}]
-    set top [tcl::mathfunc::max [lindex $G(iso) 3] \
-        {*}[lmap r {dcasc pair1a} {expr {$D($r,y2)}}]]
-    set y [expr {$top + 0.6}]
-    foreach name {fa1 an vbpl x2 f vga gn dn ga1 ag bpull bfree} {
-        set T($name) $y
-        set y [expr {$y + 0.7}]
-    }
-    set T(rhi) [expr {$y + 0.2}]
-
-    set roles {diode feed copy1 copy2 fold replica aux load1 load2 pull}
-    set hc [tcl::mathfunc::max {*}[lmap r $roles {hh $r}]]
-    set yc [expr {$T(rhi) + 0.75 + $hc}]
-    set T(rtop) [expr {$yc + $hc + 0.75}]
-
-    # each assist load sits over its pair device, drain column on drain column;
-    # the others fill the band from the left, around the loads
-    foreach {r p} {load1 pair1a load2 pair2} {
-        lassign $S($r) name type wall l nf
-        place $r [expr {[col $p 1] - ($l + 0.29) / 2.0}] $yc
-    }
-    set keep [list [expr {$D(load1,x1) - 1.6}] [expr {$D(load2,x2) + 1.6}]]
-    set x 5.0
-    foreach r {diode feed copy1 copy2 fold replica aux pull} {
-        lassign $S($r) name type wall l nf
-        set wd [expr {$nf * ($l + 0.29) + 0.29 + ($r eq "aux" ? 0.8 : 0)}]
-        if {$x + $wd > [lindex $keep 0] && $x < [lindex $keep 1]} {set x [lindex $keep 1]}
-        place $r [expr {$x + $wd / 2.0 + ($r eq "aux" ? 0.4 : 0)}] $yc
-        set x [expr {$x + $wd + ($nf == 1 ? 1.6 : 2.0)}]
-    }
-    set x [expr {max($x, [lindex $keep 1])}]
-    set xc2 [expr {$x - 1.0}]
-
-    # band C taps and well
-    tap $kh 1.9 [expr {$T(rhi) - 0.205}] $xc2 [expr {$T(rhi) + 0.205}]
-    tap $kh 1.9 [expr {$T(rtop) - 0.205}] $xc2 [expr {$T(rtop) + 0.205}]
-    if {$kh eq "n"} {rect nwell 1.5 [expr {$T(rhi) - 0.6}] [expr {$xc2 + 0.4}] [expr {$T(rtop) + 0.6}]}
-    wire m2 2.2 $T(rhi) 2.2 [expr {$G(yrail) + 1.2}]
-    vpt 1 2.2 $T(rhi)
-    vpt 1 2.2 $T(rtop)
-    vpt 2 2.2 [expr {$G(yrail) + 1.0}]
-
-    # the four long copies: sources up, drains down, one gate bar
-    foreach {r net} {diode vbpl feed gn copy1 dn copy2 dn} {
-        set b [bar $r hi [evens $r]]
-        wire m2 [col $r 0] [lindex $b 1] [col $r 0] $T(rtop)
-        vpt 1 [col $r 0] $T(rtop)
-        set b [bar $r lo [odds $r]]
-        drop $net [col $r 1] [lindex $b 0]
-    }
-    set xg [expr {$D(diode,x1) - 0.5}]
-    set yg [gate diode t 0 0 [expr {$xg - 0.2}] [expr {[finger copy2 [expr {$D(copy2,nf) - 1}]] + $D(copy2,l) / 2.0 - 0.02}]]
-    drop vbpl $xg $yg m1
-
-    # single-finger devices: column 0, column 1, gate from the bottom contacts
-    foreach {r s d g} {fold dn f vga replica ga1 vga vga load1 rtop fa1 fa1 load2 rtop an fa1 pull rtop an bpull} {
-        foreach k {0 1} net [list $s $d] {
-            set b [bar $r all $k]
-            if {$net eq "rtop"} {
-                wire m2 [col $r $k] [lindex $b 1] [col $r $k] $T(rtop)
-                vpt 1 [col $r $k] $T(rtop)
+# MB2 and its replica LS_P in one n-well on OUT, 25 um fingers in a one-dimensional
+# common centroid (B AA BB AA BB AA BB AA B, B being LS_P), two dummies at each end.
+# Sources go down into channel 1, drains up into channel 2, LG between the blocks.
+proc pair_p {xc ys} {
+    global D G
+    set w 25.0
+    set l 0.35
+    set seq {LSP 12 MB2 24 LSP 24 MB2 24 LSP 24 MB2 24 LSP 24 MB2 24 LSP 12}
+    set nets {MB2 {XP DP} LSP {OUT dp_replica}}
+    set yc [expr {$ys + 0.99 + $w / 2.0}]
+    set yt [expr {$yc + $w / 2.0 + 0.99}]
+    set n [expr {[llength $seq] / 2}]
+    set total [expr {($n - 1) * 0.5 + 4 * ($l + 0.29)}]
+    foreach {dev nf} $seq {set total [expr {$total + [width $nf $l]}]}
+    set x0 [expr {$xc - $total / 2.0}]
+    set x $x0
+    set i 0
+    set names {}
+    foreach {dev nf} $seq {
+        set lead [expr {$i == 0 ? 2 : 0}]
+        set nd [expr {$nf + $lead + ($i == $n - 1 ? 2 : 0)}]
+        set name ${dev}_$i
+        set bw [width $nd $l]
+        mos $name pfet_01v8_lvt $w $l $nd [expr {$x + $bw / 2.0}] $yc
+        lassign [dict get $nets $dev] src drn
+        for {set k 0} {$k <= $nd} {incr k} {
+            if {$k < $lead || $k > $lead + $nf || ($k - $lead) % 2 == 0} {
+                set s [expr {$k < $lead || $k > $lead + $nf ? "OUT" : $src}]
+                rise $name $k b c1:$s
+                if {$s eq "OUT"} {tie OUT [col $name $k] $ys}
             } else {
-                drop $net [col $r $k] [lindex $b 0]
+                rise $name $k t c2:$drn
             }
         }
-        drop $g $D($r,x) [gate $r b 0 0] m1
+        lappend names $name
+        set x [expr {$x + $bw + 0.5}]
+        incr i
+    }
+    set x1 [expr {$x - 0.5}]
+    set first [lindex $names 0]
+    set last [lindex $names end]
+    set nl $D($last,nf)
+
+    # gate bars over every active finger, both rows of contacts (L under 0.4 um)
+    set ga [expr {[finger $first 2] - $l / 2.0 + 0.02}]
+    set gb [expr {[finger $last [expr {$nl - 3}]] + $l / 2.0 - 0.02}]
+    on LG {
+        set ygt [gbar $first t 2 2 $ga $gb]
+        gbar $first b 2 2 $ga $gb
+    }
+    foreach a [lrange $names 0 end-1] b [lrange $names 1 end] {
+        set xg [expr {([col $a $D($a,nf)] + [col $b 0]) / 2.0}]
+        on LG {vpt 1 $xg $ygt}
+        drop c2:LG $xg $ygt
     }
 
-    # auxiliary device: sources to the fold node beside it, drains to the mirror input
-    set xs [expr {[col aux 0] - 0.7}]
-    set b [bar aux hi [evens aux] [expr {$xs - 0.14}]]
-    drop dn $xs [lindex $b 1]
-    set b [bar aux lo [odds aux]]
-    drop x2 [col aux 1] [lindex $b 0]
-    drop ag [finger aux [expr {$D(aux,nf) - 1}]] [gate aux b 0 [expr {$D(aux,nf) - 1}]] m1
+    # dummies: gates tied to the end columns, which reach the top strip as well
+    foreach {dev f k} [list $first 0 0 $last [expr {$nl - 2}] $nl] {
+        set xk [col $dev $k]
+        set xa [expr {$k == 0 ? $xk - 0.2 : [finger $dev $f] - $l / 2.0 + 0.02}]
+        set xb [expr {$k == 0 ? [finger $dev 1] + $l / 2.0 - 0.02 : $xk + 0.2}]
+        on OUT {
+            tie OUT $xk [gbar $dev b $f [expr {$f + 1}] $xa $xb]
+            gbar $dev t $f [expr {$f + 1}] $xa $xb
+            wire m2 $xk [cvia $dev $k t] $xk $yt
+            vpt 1 $xk $yt
+        }
+    }
 
-    # band B drains and the isolated pair up into channel 2
-    foreach {casc net} {dcasc vbpl rcasc x2 fcasc f gcasc vga} {
-        drop $net [col $casc 0] [lindex $G($casc,d) 1]
+    # the well and its taps on OUT
+    on OUT {
+        tap n [expr {$x0 - 0.5}] [expr {$ys - 0.205}] [expr {$x1 + 0.5}] [expr {$ys + 0.205}]
+        tap n [expr {$x0 - 0.5}] [expr {$yt - 0.205}] [expr {$x1 + 0.5}] [expr {$yt + 0.205}]
     }
-    foreach {r net} {pair1a fa1 pair2 an pair1b fa1} {
-        drop $net [col $r 1] [lindex $G($r,d) 1]
-    }
-    set xs [col shift [expr {$D(shift,nf) - 1}]]
-    vpt 1 $xs $G(ygn)
-    drop gn $xs [lindex $G(shift,d) 1]
-    drop dn [col follow 1] [lindex $G(follow,d) 1]
-    set xl [expr {[lindex $G(iso) 0] - 1.2}]
-    wire m2 $xl $T(x) $xl $T(x2)
-    hit x $xl
-    hit x2 $xl
-    if {[info exists G(ytap)]} {
-        set xr [expr {[lindex $G(iso) 0] + 0.8}]
-        vpt 1 $xr $G(ytap)
-        wire m2 $xr $G(ytap) $xr $T(rhi)
-        vpt 1 $xr $T(rhi)
-    }
-    hit bfree 0.3
+    rect nwell [expr {$x0 - 1.2}] [expr {$ys - 0.6}] [expr {$x1 + 1.2}] [expr {$yt + 0.6}]
+    set G(pair) [list $x0 $x1]
+    return $yt
+}
 
-    # resistors beyond the band, in the substrate
-    set x [expr {$xc2 + 3.0}]
-    foreach {r net} {rbias ga1 rzero an} {
-        lassign $S($r) name type wall l nf
-        place $r $x [expr {$T(rhi) + 1.0 + ($l + 4.2) / 2.0}]
-        set yb [expr {$D($r,y1) + 1.05}]
-        drop $net $D($r,x) $yb m1
-        set G($r,top) [expr {$D($r,y2) - 1.05}]
-        set x [expr {$x + 2.5}]
+# the pfet tier: the fold's and bias's cascoded sources (sinks under their cascodes) and
+# the second stage's load, all on VDD; drains up into channel 3
+proc tier_p_half_p {x0 ys} {
+    global D G
+    set ydb [expr {$ys + 0.99}]
+
+    # 40/2 sources on PBG under their PBC cascodes
+    set x $x0
+    foreach {sink casc drain mid} {MPB MPBC PBG pb1 MOP MOPC XP op1 MFP MFPC FP fp1 MRF MRFC fp_replica rf1} {
+        set bw [width 4 2]
+        mos $sink pfet_01v8_lvt 10 2 4 [expr {$x + $bw / 2.0}] [expr {$ydb + 5}]
+        mos $casc pfet_01v8_lvt 10 2 4 [expr {$x + $bw / 2.0}] [expr {$ydb + 16.6}]
+        foreach k {0 2 4} {
+            rise $sink $k b P0:VDD
+            rise $casc $k t c3:$drain
+        }
+        foreach k {1 3} {link $mid $sink $k t $casc $k b}
+        set x [expr {$x + $bw + 1.0}]
+    }
+    set xe [expr {$x - 1.0}]
+    on PBG {set yg [gbar MPB t 0 0 "" [expr {$xe + 0.6}]]}
+    tie PBG [expr {$xe + 0.45}] $yg
+    drop c3:PBG [expr {$xe + 0.45}] $yg
+    on PBC {set yg [gbar MPBC t 0 0 "" [expr {[finger MRFC 3] + 0.98}]]}
+    tie PBC [finger MPBC 0] $yg
+    drop c3:PBC [finger MPBC 0] $yg
+
+    # 4/1 units on VBP under their VBPC cascodes
+    set x [expr {$xe + 1.6}]
+    foreach {sink casc drain mid} {MLDP MLDC VBNL ld1 MGB MGBC VGB gb1 MVR MVRC VREF vr1} {
+        set bw [width 1 1]
+        mos $sink pfet_01v8_lvt 4 1 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 2}]
+        mos $casc pfet_01v8_lvt 4 1 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 7.6}]
+        rise $sink 0 b P0:VDD
+        rise $casc 0 t c3:$drain
+        link $mid $sink 1 t $casc 1 b
+        set x [expr {$x + $bw + 1.2}]
+    }
+    set xe [expr {$x - 1.2}]
+    on VBP {set yg [gbar MLDP t 0 0 "" [expr {$xe + 0.6}]]}
+    tie VBP [expr {$xe + 0.45}] $yg
+    drop c3:VBP [expr {$xe + 0.45}] $yg
+    on VBPC {set yg [gbar MLDC t 0 0 "" [expr {[finger MVRC 0] + 0.48}]]}
+    tie VBPC [finger MLDC 0] $yg
+    drop c3:VBPC [finger MLDC 0] $yg
+
+    # second stage load: MSX, the two diodes in an A A B B B B A A order of 4/2
+    # fingers (A on sa, B on sb), MSO
+    set x [expr {$xe + 2.0}]
+    set bw [width 1 2]
+    mos MSX pfet_01v8_lvt 4 2 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 2}]
+    set x [expr {$x + $bw + 1.2}]
+    set bl [width 16 2]
+    mos MSL pfet_01v8_lvt 4 2 16 [expr {$x + $bl / 2.0}] [expr {$ydb + 2}]
+    set x [expr {$x + $bl + 1.2}]
+    mos MSO pfet_01v8_lvt 4 2 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 2}]
+    set xe [expr {$x + $bw}]
+    foreach dev {MSX MSO} drain {sx LO} g {sa sb} {
+        rise $dev 0 b P0:VDD
+        rise $dev 1 t c3:$drain
+        gate $dev t 0 0 c3:$g
+    }
+    for {set k 0} {$k <= 16} {incr k 2} {rise MSL $k b P0:VDD}
+    foreach {f1 f2 g} {0 3 sa 4 11 sb 12 15 sa} {
+        on $g {set yg [gbar MSL t $f1 $f2]}
+        for {set k [expr {$f1 + 1}]} {$k <= $f2} {incr k 2} {
+            rise MSL $k t c3:$g
+            tie $g [col MSL $k] $yg
+        }
+    }
+
+    set yt [expr {$ydb + 21.6 + 0.99}]
+    strip n P0:VDD [expr {$x0 - 0.5}] [expr {$xe + 0.5}] $ys
+    strip n P1:VDD [expr {$x0 - 0.5}] [expr {$xe + 0.5}] $yt
+    rect nwell [expr {$x0 - 1.2}] [expr {$ys - 0.6}] [expr {$xe + 1.2}] [expr {$yt + 0.6}]
+
+    # resistors in the substrate beyond the well, every end at the top
+    set x [expr {$xe + 4.0}]
+    foreach {name l n ends} {RFOLD 200 12 {fp_replica VREF} RPB 55 4 {PBG PBC} RGB 37 2 {gb2 VSS} RVR 37 2 {vr2 VSS}} {
+        set wd [expr {($n - 1) * 0.83}]
+        res $name $l $n [expr {$x + $wd / 2.0}] [expr {$ydb - 1.0}]
+        rend $name 0 t c3:[lindex $ends 0]
+        rend $name [expr {$n - 1}] t c3:[lindex $ends 1]
+        set x [expr {$x + $wd + 2.0}]
+    }
+    set G(xtier) [expr {$x - 2.0}]
+    return $yt
+}
+
+# the nfet tier: the fold's sinks, MB1 and its copies, the second stage's pair and
+# output sink, the pfet bias's sink; drains down into channel 3, sources up to VSS
+proc tier_n_half_p {x0 ys} {
+    global D G
+    set ydb [expr {$ys + 0.99}]
+
+    # fold sinks and VBNL's diode in one diffusion, drains DP dp_replica VBNL dp_replica DP
+    set bw [width 10 4]
+    mos MDF nfet_01v8 16 4 10 [expr {$x0 + $bw / 2.0}] [expr {$ydb + 8}]
+    on VBNL {set yg [gbar MDF b 0 9]}
+    foreach k {1 3 5 7 9} drain {DP dp_replica VBNL dp_replica DP} {rise MDF $k b c3:$drain}
+    tie VBNL [col MDF 5] $yg
+    for {set k 0} {$k <= 10} {incr k 2} {rise MDF $k t N1:VSS}
+    set x [expr {$x0 + $bw + 1.2}]
+
+    # MB1, its copy and MB1's gate diode on VGB; the reference diode on VREF
+    foreach dev {MB1 MRB1 MB1R MVD} src {DP dp_replica gb2 vr2} drain {FP fp_replica VGB VREF} {
+        set bw [width 1 1]
+        mos $dev nfet_01v8 8 1 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 4}]
+        rise $dev 0 b c3:$src
+        rise $dev 1 b c3:$drain
+        set x [expr {$x + $bw + 1.2}]
+    }
+    on VGB {set yg [gbar MB1 b 0 0 "" [expr {[col MB1R 1] + 0.2}]]}
+    tie VGB [col MB1R 1] $yg
+    on VREF {set yg [gbar MVD b 0 0 "" [expr {[col MVD 1] + 0.2}]]}
+    tie VREF [col MVD 1] $yg
+
+    # second stage pair on a common source, MST above it
+    set x [expr {$x + 0.6}]
+    set bw [width 2 1]
+    mos MSAB nfet_01v8_lvt 2 1 2 [expr {$x + $bw / 2.0}] [expr {$ydb + 1}]
+    mos MST nfet_01v8 2 1 1 [expr {[col MSAB 1] - 0.645}] [expr {$ydb + 4.6}]
+    rise MSAB 0 b c3:sa
+    rise MSAB 2 b c3:sb
+    gate MSAB b 0 0 c3:VREF
+    gate MSAB b 1 1 c3:fp_replica
+    link stail MSAB 1 t MST 1 b
+    rise MST 0 t N1:VSS
+    set xv [expr {$x + $bw + 0.5}]
+    on VBN {set yg [gbar MST b 0 0 "" [expr {$xv + 0.15}]]}
+    tie VBN $xv $yg
+    drop c3:VBN $xv $yg
+    set x [expr {$xv + 1.2}]
+
+    # MSXD and MSN on a common source
+    set bw [width 2 4]
+    mos MSXN nfet_01v8 1 4 2 [expr {$x + $bw / 2.0}] [expr {$ydb + 0.5}]
+    on sx {set yg [gbar MSXN b 0 1]}
+    rise MSXN 0 b c3:sx
+    tie sx [col MSXN 0] $yg
+    rise MSXN 2 b c3:LO
+    rise MSXN 1 t N1:VSS
+    set x [expr {$x + $bw + 1.2}]
+
+    # the pfet bias's sink under its cascode
+    set bw [width 1 1]
+    mos MPBNC nfet_01v8 2 1 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 1}]
+    mos MPBN nfet_01v8 2 1 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 4.6}]
+    rise MPBNC 0 b c3:PBC
+    gate MPBNC b 0 0 c3:VBNC
+    link pb2 MPBNC 1 t MPBN 1 b
+    rise MPBN 0 t N1:VSS
+    set xv [expr {$x + $bw + 0.5}]
+    on VBN {set yg [gbar MPBN b 0 0 "" [expr {$xv + 0.15}]]}
+    tie VBN $xv $yg
+    drop c3:VBN $xv $yg
+    set xe [expr {$xv + 0.5}]
+    set G(xn) $xe
+
+    set yt [expr {$ydb + 16 + 0.99}]
+    strip p N0:VSS [expr {$x0 - 0.5}] [expr {$xe + 0.5}] $ys
+    strip p N1:VSS [expr {$x0 - 0.5}] [expr {$xe + 0.5}] $yt
+    return $yt
+}
+
+proc half_p {} {
+    global D G T
+    set G(margin) 12.0
+    set xa 82.0
+    mirror $xa M11_M12 pfet_01v8_lvt 10 1 6
+    set y [channel c1 [expr {$G(ytop) + 0.6}] {GP XP OUT}]
+    mirror_taps
+
+    set y [pair_p $xa [expr {$y + 0.75}]]
+    set y [channel c2 [expr {$y + 0.75}] {LG DP dp_replica}]
+    set y [tier_p_half_p [expr {$G(margin) + 2.0}] [expr {$y + 0.75}]]
+    set y [channel c3 [expr {$y + 0.75}] {XP PBG VBP VBPC VSS FP fp_replica VBNL VGB VREF PBC sa sb sx LO gb2 vr2 DP dp_replica VBN VBNC}]
+    set y [tier_n_half_p [expr {$G(margin) + 2.0}] [expr {$y + 0.75}]]
+
+    # VSS rail over the top strip, joined to it along its length
+    set G(yrail) $y
+    set G(width) [expr {[lindex $G(pair) 1] + 2.0}]
+    set G(height) [expr {$y + 1.5}]
+    on VSS {
+        rect m3 0 [expr {$y - 1.5}] $G(width) $G(height)
+        for {set x [expr {$G(margin) + 2.0}]} {$x < $G(xn)} {set x [expr {$x + 10.0}]} {vstack $x $y 1 3}
+    }
+    label_port VSS m3 0 [expr {$G(height) - 0.5}] 0.5 $G(height)
+    on VDD {rect m3 0 0 $G(width) 3.0}
+    label_port VDD m3 0 0 0.5 0.5
+
+    caps_p
+    spines
+    cap_tabs
+    tracks
+    foreach {name key} {DP c2:DP dp_replica c2:dp_replica fp_replica c3:fp_replica} {
+        label_net $name m1 [expr {[tcl::mathfunc::min {*}$::TX($key)] + 0.5}] $T($key)
     }
 }
 
-# Cc and the assist cap over the bands, the rails, and the plates' connections
-proc caps {} {
-    global D S G T
+# half_p's caps: LS_P's gate cap and the Miller cap in a column at the left, Cc at the right
+proc caps_p {} {
+    global D G
     set y0 [expr {$G(ytop) + 1.4}]
-    lassign $S(cc) name type wall l nf
-    place cc [expr {3.5 + ($wall + 1.86) / 2.0}] [expr {$y0 + ($l + 0.4) / 2.0}]
-    lassign $S(ca) name type wall l nf
-    set xa [expr {$D(cc,x2) + 1.5}]
-    place ca [expr {$xa + ($wall + 1.86) / 2.0}] [expr {$y0 + ($l + 0.4) / 2.0}]
-    set width [expr {max(max($D(ca,x2), $D(rzero,x2) + 1.0), $G(xb2) + 0.4) + 1.5}]
-    set ytop $G(yrail)
-    rect m3 0 0 $width 3.0
-    rect m3 0 $ytop $width [expr {$ytop + 3.0}]
-    label_port $G(rhi) m3 0 [expr {$ytop + 2.5}] 0.5 [expr {$ytop + 3.0}]
-    set G(width) $width
-    set G(height) [expr {$ytop + 3.0}]
+    set x0 [expr {$G(margin) + 1.5}]
+    mim XCLG 50 50 [expr {$x0 + 51.86 / 2.0}] [expr {$y0 + 50.4 / 2.0}]
+    mim XCM 30 30 [expr {$x0 + 31.86 / 2.0}] [expr {$D(XCLG,y2) + 3.0 + 30.4 / 2.0}]
+    mim XCCP 78 78 [expr {$D(XCLG,x2) + 3.5 + 79.86 / 2.0}] [expr {$y0 + 78.4 / 2.0}]
+    if {$D(XCCP,x2) > $G(width) - 0.5 || $D(XCM,y2) > $G(yrail) - 1.5 - 1.34} {error "the caps do not fit"}
 
-    # Cc: bottom plate down to the mirror rail, top plate out to the left edge
-    rect m3 4.0 2.0 [expr {$G(ax1) - 1.5}] [expr {$D(cc,y1) + 1.0}]
-    rect m4 0.5 [expr {$T(f) - 0.8}] [expr {$D(cc,x1) + 1.0}] [expr {$T(f) + 0.8}]
-    rect m3 0.5 [expr {$T(f) - 0.5}] 2.1 [expr {$T(f) + 0.5}]
-    vpt 3 1.3 $T(f)
-    vpt 2 1.3 $T(f)
-    hit f 1.3
+    # bottom plates: XCLG onto the mirror's OUT strap, XCCP down to the VDD rail beyond
+    # the mirror, XCM's met4 strip across the gap into XCCP's top plate (both FP)
+    on OUT {rect m3 [expr {$G(ax1) + 2.0}] [expr {$G(ytop) - 0.5}] [expr {$G(ax1) + 20.0}] [expr {$D(XCLG,y1) + 1.0}]}
+    on VDD {rect m3 [expr {$G(ax2) + 1.5}] 2.0 $D(XCCP,x2) [expr {$D(XCCP,y1) + 1.0}]}
+    on FP {rect m4 [expr {$D(XCM,x2) - 0.5}] [expr {$D(XCM,y) - 2.0}] [expr {$D(XCCP,x1) + 3.0}] [expr {$D(XCM,y) + 2.0}]}
 
-    # assist cap: bottom plate up to the top rail, top plate to the zero resistor
-    rect m3 $D(ca,x1) [expr {$D(ca,y2) - 1.0}] [expr {$D(ca,x1) + 4.0}] $ytop
-    set xz $D(rzero,x)
-    set xt [expr {min($xz, $D(ca,x1) + $wall - 0.8)}]
-    set yz [expr {$D(ca,y2) + 2.0}]
-    rect m4 [expr {$xt - 0.8}] [expr {$D(ca,y2) - 1.0}] [expr {$xt + 0.8}] [expr {$yz + 0.6}]
-    rect m3 [expr {$xt - 0.6}] [expr {$yz - 0.5}] [expr {max($xt, $xz) + 0.6}] [expr {$yz + 0.5}]
-    vpt 3 $xt $yz
-    vpt 2 $xz $yz
-    wire m2 $xz $yz $xz $G(rzero,top)
-    vpt 1 $xz $G(rzero,top)
-
-    # bias resistor to the top rail
-    set xr $D(rbias,x)
-    vpt 1 $xr $G(rbias,top)
-    wire m2 $xr $G(rbias,top) $xr [expr {$ytop + 1.0}]
-    vpt 2 $xr [expr {$ytop + 1.0}]
-
-    if {[info exists S(cm)]} miller
+    # plates to the spines: top plates on met4, FP from XCM's bottom plate on met3
+    set G(tabs) [list LG m4 XCLG $D(XCLG,y) XP m4 XCM [expr {$D(XCM,y) + 5.0}] FP m3 XCM [expr {$D(XCM,y) - 5.0}]]
+    foreach {name layer cap y} $G(tabs) {lappend ::PT($name) $y}
 }
 
-# Miller cap (a cell with role cm) over the assist cap, clear of the assist cap's
-# bottom-plate strip and top-plate tab. The generator brings each MIM's bottom plate up
-# to a met4 strip along its right side, so Cc's top plate (the f node) is open to met4
-# only on its other sides, and no met3 may come within 1.34 um of a MIM (capm.11).
-# Top plate (x node): met4 up to a run above Cc, a met2 riser at the left edge down to
-# the x2 track. Bottom plate (f node): met3 tab, met4 down the gap between Cc and the
-# assist cap and along under Cc's bottom edge, up into Cc's top plate.
-proc miller {} {
-    global D S G T TX
-    lassign $S(cm) name type wall l nf
-    place cm [expr {$D(ca,x1) + 7.5 + ($wall + 1.86) / 2.0}] \
-        [expr {$D(ca,y2) + 4.1 + ($l + 0.4) / 2.0}]
-    if {$D(cm,y2) > $D(cc,y2) - 0.5 || $D(cm,x2) > $D(ca,x2)} {
-        error "the Miller cap does not fit over the assist cap"
+# met4 or met3 tabs from the caps' left edges to the spines, with their via stacks
+proc cap_tabs {} {
+    global D G SPX
+    foreach {name layer cap y} $G(tabs) {
+        set x $SPX($name)
+        on $name {
+            if {$layer eq "m4"} {
+                rect m4 [expr {$x - 0.3}] [expr {$y - 0.4}] [expr {$D($cap,x1) + 1.0}] [expr {$y + 0.4}]
+                vstack $x $y 2 4
+            } else {
+                rect m3 [expr {$x - 0.3}] [expr {$y - 0.4}] [expr {$D($cap,x1) + 0.5}] [expr {$y + 0.4}]
+                vpt 2 $x $y
+            }
+        }
     }
-
-    set yr [expr {$D(cc,y2) + 0.65}]
-    if {$yr + 0.5 > $G(yrail)} {error "no room for the Miller cap's run above Cc"}
-    set xt $D(cm,x)
-    rect m4 [expr {$xt - 0.8}] [expr {$D(cm,y2) - 1.0}] [expr {$xt + 0.8}] [expr {$yr + 0.3}]
-    rect m4 0.5 [expr {$yr - 0.3}] [expr {$xt + 0.8}] [expr {$yr + 0.3}]
-    rect m3 0.5 [expr {$yr - 0.3}] 1.1 [expr {$yr + 0.3}]
-    vpt 3 0.8 $yr
-    vpt 2 0.8 $yr
-    lappend ::risers [list x2 0.8 $yr $T(x2)]
-    check_risers
-    wire m2 0.8 $yr 0.8 $T(x2)
-    vpt 1 0.8 $T(x2)
-    wire m1 0.5 $T(x2) [tcl::mathfunc::min {*}$TX(x2)] $T(x2) 0.32
-
-    set ym $D(cm,y)
-    set xv [expr {$D(cm,x1) - 2.2}]
-    set xg [expr {$D(cc,x2) + 0.8}]
-    set yb [expr {$D(cc,y1) - 0.7}]
-    if {$yb - 0.3 < $G(ytop) + 0.4} {error "no room for the Miller cap's run under Cc"}
-    rect m3 [expr {$xv - 0.6}] [expr {$ym - 0.6}] [expr {$D(cm,x1) + 0.5}] [expr {$ym + 0.6}]
-    vpt 3 $xv $ym
-    rect m4 [expr {$xg - 0.35}] [expr {$ym - 0.5}] [expr {$xv + 0.5}] [expr {$ym + 0.5}]
-    rect m4 [expr {$xg - 0.35}] [expr {$yb - 0.3}] [expr {$xg + 0.35}] [expr {$ym + 0.5}]
-    rect m4 [expr {$D(cc,x2) - 4.5}] [expr {$yb - 0.3}] [expr {$xg + 0.35}] [expr {$yb + 0.3}]
-    rect m4 [expr {$D(cc,x2) - 4.5}] [expr {$yb - 0.3}] [expr {$D(cc,x2) - 3.5}] [expr {$D(cc,y1) + 1.5}]
 }
 
+# ---------------------------------------------------------------------------------------
 # build: each cell with its GDS and strap record, then Magic's DRC for quick feedback.
 # Every GDS is written before the first check: after a check in the full DRC style,
 # Magic writes GDS without the resistor implant (rpm), and res_high_po reads back as poly.
 set failed 0
 set built {}
 foreach cell $cells {
-    if {[catch {half $cell} err]} {
+    array unset D
+    array unset G
+    array unset T
+    array unset TX
+    array unset STRIP
+    array unset SPX
+    array unset SIDE
+    array unset PT
+    set straps {}
+    set shapes {}
+    set portorder $portnames($cell)
+    load $cell -force
+    if {$cell eq "half_p"} {
+        array set G {rlo VDD rhi VSS x XP g GP}
+    } else {
+        array set G {rlo VSS rhi VDD x XN g GN}
+    }
+    if {[catch {$cell; check_shorts} err]} {
         puts stderr "$cell: $err"
         set failed 1
         continue
