@@ -500,6 +500,416 @@ proc mirror_taps {} {
 
 
 # ---------------------------------------------------------------------------------------
+# half_n
+# ---------------------------------------------------------------------------------------
+
+# channel with tracks of their own widths: spec is a list of name and width pairs;
+# returns the centre of the last track
+proc lanes_n {ch y spec} {
+    set last 0.32
+    set first 1
+    foreach {name w} $spec {
+        if {!$first} {set y [expr {$y + ($last + $w) / 2.0 + 0.38}]}
+        set ::T($ch:$name) $y
+        if {$w > 0.32} {set ::WIDE($ch:$name) $w}
+        set last $w
+        set first 0
+    }
+    return $y
+}
+
+# wide tracks drawn over the plain ones, along the same span
+proc wide_n {} {
+    global T TX WIDE
+    foreach key [array names WIDE] {
+        if {![info exists TX($key)]} continue
+        set x1 [expr {[tcl::mathfunc::min {*}$TX($key)] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$TX($key)] + 0.3}]
+        on [netof $key] {wire m1 $x1 $T($key) $x2 $T($key) $WIDE($key)}
+    }
+}
+
+# One row of the follower MA2 (A, source and body XN) and its replica LS_N (B, source
+# and body OUT) in an A BB A order of 10 um fingers, two dummies at each end. Each block
+# sits in an isolated p-well of its own, all in one deep n-well whose ring is tied to VDD.
+# Sources go down into channel "below", drains and LG up into channel "above".
+proc pair_row_n {tag x0 ys below above} {
+    global D G
+    set w 10.0
+    set l 0.5
+    set seq {A 45 B 90 A 45}
+    set nets {A {XN dn} B {OUT dn_replica}}
+    set yi1 [expr {$ys + 1.43}]
+    set yc [expr {$yi1 + 1.54 + $w / 2.0}]
+    set yi2 [expr {$yc + $w / 2.0 + 0.84}]
+    set yt [expr {$yi2 + 1.43}]
+    set n [expr {[llength $seq] / 2}]
+
+    set x [expr {$x0 + 1.43}]
+    set xw1 $x
+    set i 0
+    set names {}
+    foreach {dev nf} $seq {
+        set lead [expr {$i == 0 ? 2 : 0}]
+        set trail [expr {$i == $n - 1 ? 2 : 0}]
+        set nd [expr {$nf + $lead + $trail}]
+        set bw [width $nd $l]
+        set xc [expr {$x + 1.31 + $bw / 2.0}]
+        set name M${dev}${tag}_$i
+        mos $name nfet_01v8_lvt $w $l $nd $xc $yc
+        lassign [dict get $nets $dev] src drn
+        for {set k 0} {$k <= $nd} {incr k} {
+            set j [expr {$k - $lead}]
+            set parity [expr {$i == $n - 1 ? $nf - $j : $j}]
+            if {$j < 0 || $j > $nf || $parity % 2 == 0} {
+                rise $name $k b $below:$src
+            } else {
+                rise $name $k t $above:$drn
+            }
+        }
+
+        # body taps beside and under the block, joined to its sources
+        set xt1 [expr {$xc - $bw / 2.0 - 0.605}]
+        set xt2 [expr {$xc + $bw / 2.0 + 0.605}]
+        set yb [expr {$yc - $w / 2.0 - 0.99}]
+        on $src {tap p [expr {$xt1 - 0.205}] [expr {$yb - 0.205}] [expr {$xt2 + 0.205}] [expr {$yb + 0.205}]}
+        foreach xt [list $xt1 $xt2] {
+            on $src {
+                tap p [expr {$xt - 0.205}] [expr {$yc - $w / 2.0}] [expr {$xt + 0.205}] [expr {$yc + $w / 2.0}]
+                vpt 1 $xt [expr {$yc - $w / 2.0 + 0.3}]
+            }
+            drop $below:$src $xt [expr {$yc - $w / 2.0 + 0.3}]
+        }
+        set xi2 [expr {$xc + $bw / 2.0 + 1.31}]
+        lappend wells $x $xi2
+        lappend names $name
+        set x [expr {$xi2 + 0.88}]
+        incr i
+    }
+    set xw2 $xi2
+    set first [lindex $names 0]
+    set last [lindex $names end]
+    set nl $D($last,nf)
+
+    # LG bar over every active finger, with drops between the blocks
+    set hw [expr {$l / 2.0 - 0.02}]
+    set ga [expr {[finger $first 2] - $hw}]
+    set gb [expr {[finger $last [expr {$nl - 3}]] + $hw}]
+    on LG {set ygt [gbar $first t 2 2 $ga $gb]}
+    foreach a [lrange $names 0 end-1] b [lrange $names 1 end] {
+        set xg [expr {([col $a $D($a,nf)] + [col $b 0]) / 2.0}]
+        on LG {vpt 1 $xg $ygt}
+        drop $above:LG $xg $ygt
+    }
+
+    # dummies: gates on the sources through the end columns
+    foreach {dev f k} [list $first 0 0 $last [expr {$nl - 2}] $nl] {
+        set xk [col $dev $k]
+        set xa [expr {$k == 0 ? $xk - 0.2 : [finger $dev $f] - $hw}]
+        set xb [expr {$k == 0 ? [finger $dev 1] + $hw : $xk + 0.2}]
+        on XN {tie XN $xk [gbar $dev b $f [expr {$f + 1}] $xa $xb]}
+    }
+
+    # deep n-well, its n-well ring and the dividers between the p-wells
+    rect dnwell [expr {$xw1 - 1.03}] [expr {$yi1 - 1.03}] [expr {$xw2 + 1.03}] [expr {$yi2 + 1.03}]
+    rect nwell [expr {$xw1 - 1.43}] $ys $xw1 $yt
+    rect nwell $xw2 $ys [expr {$xw2 + 1.43}] $yt
+    rect nwell $xw1 $ys $xw2 $yi1
+    rect nwell $xw1 $yi2 $xw2 $yt
+    foreach {a b} [lrange $wells 1 end-1] {rect nwell $a $yi1 $b $yi2}
+    strip_n n $tag:VDD [expr {$xw1 - 0.9}] [expr {$xw2 + 0.9}] [expr {$ys + 0.715}]
+    set G(pair) [list [expr {$xw1 - 1.43}] [expr {$xw2 + 1.43}]]
+    return $yt
+}
+
+# tap strip whose ends meet the met1 that the track drawing adds beyond them
+proc strip_n {kind key x1 x2 y} {
+    strip $kind $key $x1 $x2 $y
+    on [netof $key] {
+        rect m1 $x1 [expr {$y - 0.145}] [expr {$x1 + 0.2}] [expr {$y + 0.145}]
+        rect m1 [expr {$x2 - 0.2}] [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
+    }
+}
+
+# the nfet tier: bias sinks under their cascodes, the second stage's tails, pair and
+# reference diode; sources down to the VSS strip, drains up into channel 3
+proc tier_n_half_n {x0 ys} {
+    global D G T
+    set ydb [expr {$ys + 0.99}]
+    set T(N0:VSS) $ys
+
+    # Ion: MON under MONC (8/4 as two 4 um fingers, drains XN on the outer columns)
+    set bw [width 2 4]
+    set xc [expr {$x0 + $bw / 2.0}]
+    mos MONC nfet_01v8 4 4 2 $xc [expr {$ydb + 5.6}]
+    mos MON nfet_01v8 2 1 1 [expr {[col MONC 1] - 0.645}] [expr {$ydb + 1}]
+    rise MONC 0 t c3:XN
+    rise MONC 2 t c3:XN
+    link on1 MON 1 t MONC 1 b
+    rise MON 0 b N0:VSS
+    gate MONC t 0 1 c3:VBNC 0
+    set x [expr {$x0 + $bw + 1.2}]
+
+    # 2/1 sinks on VBN under their VBNC cascodes
+    set first ""
+    foreach {sink casc drain mid} {MLDN MLDC VBPL ld1 MFN1 MFNC1 FN fn1 MFN2 MFNC2 FN fn2
+            MGA MGAC VGA ga2 MFR1 MFRC1 fn_replica fr1 MFR2 MFRC2 fn_replica fr2} {
+        set bw [width 1 1]
+        mos $sink nfet_01v8 2 1 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 1}]
+        mos $casc nfet_01v8 2 1 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 4.6}]
+        rise $sink 0 b N0:VSS
+        rise $casc 0 t c3:$drain
+        link $mid $sink 1 t $casc 1 b
+        if {$first eq ""} {set first $casc}
+        set x [expr {$x + $bw + 1.2}]
+    }
+    set xe [expr {$x - 1.2}]
+    on VBNC {set yg [gbar $first t 0 0 "" [expr {$xe + 0.6}]]}
+    tie VBNC [expr {$xe + 0.45}] $yg
+    drop c3:VBNC [expr {$xe + 0.45}] $yg
+
+    # second stage tails
+    set x [expr {$xe + 1.4}]
+    foreach dev {MOT1 MOT2} drain {os1 os2} {
+        set bw [width 1 1]
+        mos $dev nfet_01v8 2 1 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 1}]
+        rise $dev 0 b N0:VSS
+        rise $dev 1 t c3:$drain
+        set x [expr {$x + $bw + 1.2}]
+    }
+    set xe [expr {$x - 1.2}]
+    on VBN {set yg [gbar MON t 0 0 "" [expr {$xe + 0.6}]]}
+    tie VBN [expr {$xe + 0.45}] $yg
+    drop c3:VBN [expr {$xe + 0.45}] $yg
+
+    # second stage pair and the reference diode, 10/1 as two 5 um fingers
+    set x [expr {$xe + 2.0}]
+    foreach {dev s d g} {MOI1 os1 oa1 fn_replica MOI2 os2 LO vref MRD rs vref vref} {
+        set bw [width 2 1]
+        mos $dev nfet_01v8_lvt 5 1 2 [expr {$x + $bw / 2.0}] [expr {$ydb + 2.5}]
+        rise $dev 0 t c3:$s
+        rise $dev 2 t c3:$s
+        rise $dev 1 t c3:$d
+        gate $dev t 0 1 c3:$g 0
+        set x [expr {$x + $bw + 1.2}]
+    }
+    tie vref [col MRD 1] [expr {[top MRD] + 0.325}]
+    set xe [expr {$x - 1.2}]
+    set G(xn) $xe
+
+    strip_n p N0:VSS [expr {$x0 - 0.5}] [expr {$xe + 0.5}] $ys
+    return [expr {$ydb + 7.6 + 0.6}]
+}
+
+# the pfet tier: two rows of the long fold sources and MLD (16 um fingers under 4 um
+# gates, one diffusion per row), then MA1 beside its replica, MA1's gate diode, the
+# second stage's load and the reference's source. Row 1 drains down into channel 3,
+# row 2 drains up into channel 5; the VDD strip between them takes both rows' sources.
+proc tier_p_half_n {x0 ys} {
+    global D G
+    set ydb [expr {$ys + 0.99}]
+    set bw [width 28 4]
+    set xc [expr {$x0 + $bw / 2.0}]
+    set ym [expr {$ydb + 16 + 0.99}]
+    set yd2 [expr {$ym + 0.99}]
+    set yt [expr {$yd2 + 16 + 0.99}]
+    set ::T(Pm:VDD) $ym
+    set nets(D) dn
+    set nets(R) dn_replica
+    set nets(V) VBPL
+    mos MDL1 pfet_01v8_lvt 16 4 28 $xc [expr {$ydb + 8}]
+    mos MDL2 pfet_01v8_lvt 16 4 28 $xc [expr {$yd2 + 8}]
+    foreach dev {MDL1 MDL2} order {{D R D R D R V V R D R D R D} {R D R D R D V V D R D R D R}} \
+            side {b t} far {t b} ch {c3 c5} {
+        for {set k 0} {$k <= 28} {incr k 2} {rise $dev $k $far Pm:VDD}
+        foreach k {1 3 5 7 9 11 13 15 17 19 21 23 25 27} m $order {
+            rise $dev $k $side $ch:$nets($m)
+        }
+        on VBPL {set yg [gbar $dev $side 0 27]}
+        foreach k {13 15} {tie VBPL [col $dev $k] $yg}
+    }
+    set x [expr {$x0 + $bw + 1.6}]
+
+    # MA1 and its replica, 10 um fingers, every terminal down into channel 3
+    foreach {dev s d} {MA1 dn FN MA1R dn_replica fn_replica} {
+        set bw [width 4 1]
+        mos $dev pfet_01v8_lvt 10 1 4 [expr {$x + $bw / 2.0}] [expr {$ydb + 5}]
+        foreach k {0 2 4} {rise $dev $k b c3:$s}
+        foreach k {1 3} {rise $dev $k b c3:$d}
+        gate $dev b 0 3 c3:VGA 1
+        set x [expr {$x + $bw + 1.2}]
+    }
+
+    # MA1's gate diode on ga1
+    set bw [width 2 1]
+    mos MA1D pfet_01v8_lvt 10 1 2 [expr {$x + $bw / 2.0}] [expr {$ydb + 5}]
+    rise MA1D 0 b c3:ga1
+    rise MA1D 2 b c3:ga1
+    rise MA1D 1 b c3:VGA
+    on VGA {set yg [gbar MA1D b 0 1]}
+    tie VGA [col MA1D 1] $yg
+    set x [expr {$x + $bw + 1.2}]
+
+    # second stage load: the diode on oa1 (fingers 0 and 1) and LO (2 and 3)
+    set bw [width 4 1]
+    mos MOL pfet_01v8_lvt 10 1 4 [expr {$x + $bw / 2.0}] [expr {$ydb + 5}]
+    foreach k {0 2 4} {rise MOL $k t Pm:VDD}
+    rise MOL 1 b c3:oa1
+    rise MOL 3 b c3:LO
+    on oa1 {set yg [gbar MOL b 0 3]}
+    tie oa1 [col MOL 1] $yg
+    set x [expr {$x + $bw + 1.2}]
+
+    # reference source: MRP on VDD over its VBPC cascode MRPC
+    set bw [width 1 1]
+    mos MRPC pfet_01v8_lvt 4 1 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 2}]
+    mos MRP pfet_01v8_lvt 4 1 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 7.6}]
+    rise MRPC 0 b c3:vref
+    rise MRP 0 t Pm:VDD
+    link rp1 MRPC 1 t MRP 1 b
+    gate MRPC b 0 0 c3:VBPC
+    set xv [expr {$x + $bw + 0.5}]
+    on VBP {set yg [gbar MRP t 0 0 "" [expr {$xv + 0.15}]]}
+    tie VBP $xv $yg
+    drop c3:VBP $xv $yg
+    set xe [expr {$xv + 0.5}]
+
+    strip_n n Pa:VDD [expr {$x0 - 0.5}] [expr {$xe + 0.5}] $ys
+    strip_n n Pm:VDD [expr {$x0 - 0.5}] [expr {$xe + 0.5}] $ym
+    strip_n n Pt:VDD [expr {$x0 - 0.5}] [expr {$x0 + [width 28 4] + 0.5}] $yt
+    rect nwell [expr {$x0 - 1.2}] [expr {$ys - 0.6}] [expr {$xe + 1.2}] [expr {$ym + 0.6}]
+    rect nwell [expr {$x0 - 1.2}] [expr {$ym - 0.6}] [expr {$x0 + [width 28 4] + 1.2}] [expr {$yt + 0.6}]
+    set G(xp) $xe
+    return $yt
+}
+
+# resistors in the substrate at the right, every end at the top, down into channel 3
+proc resistors_n {x ybottom} {
+    global D G
+    foreach {name l n ends} {XRGA 37 2 {VDD ga1} XRRS 42 2 {rs VSS} XRZ 105 6 {fn_replica fz} XROD 160 8 {os1 os2}} {
+        set wd [expr {($n - 1) * 0.83}]
+        res $name $l $n [expr {$x + $wd / 2.0}] $ybottom
+        rend $name 0 t c3:[lindex $ends 0]
+        rend $name [expr {$n - 1}] t c3:[lindex $ends 1]
+        set x [expr {$x + $wd + 2.0}]
+    }
+    return [expr {$x - 2.0}]
+}
+
+proc half_n {} {
+    global D G T
+    set G(margin) 12.0
+    set xa 46.0
+    mirror $xa M13_M14 nfet_01v8 5 0.5 4
+    set y [lanes_n c1 [expr {$G(ytop) + 0.6}] {GN 0.32 OUT 0.32 XN 1.0}]
+    mirror_taps
+
+    # channels are laid out before the rows and tiers that drop onto them
+    set x0 [expr {$G(margin) + 2.0}]
+    set row 15.24
+    set y1 [expr {$y + 0.75}]
+    set y [lanes_n c2 [expr {$y1 + $row + 1.05}] {dn 0.32 dn_replica 0.32 LG 0.32 XN 1.0 OUT 0.32}]
+    set y2 [expr {$y + 1.05}]
+    set y [channel c4 [expr {$y2 + $row + 0.75}] {dn dn_replica LG}]
+    set yn [expr {$y + 0.75}]
+    set y [channel c3 [expr {$yn + 9.19 + 0.75}] {XN VBN VBNC os1 os2 rs VSS VBPL FN VGA fn_replica oa1 LO vref fz ga1 dn dn_replica VBP VBPC VDD}]
+    set yp [expr {$y + 0.75}]
+    set y [channel c5 [expr {$yp + 35.96 + 0.75}] {dn dn_replica VBPL}]
+    pair_row_n 1 $x0 $y1 c1 c2
+    pair_row_n 2 $x0 $y2 c2 c4
+    tier_n_half_n $x0 $yn
+    tier_p_half_n $x0 $yp
+    set xr [resistors_n [expr {max($G(xn), $G(xp)) + 3.0}] [expr {$yn + 0.99}]]
+
+    # XN from the second row's sources down to the first's, past the spines
+    set xb [expr {$G(margin) + 0.9}]
+    on XN {
+        rect m2 [expr {$xb - 0.6}] $T(c1:XN) [expr {$xb + 0.6}] $T(c2:XN)
+        foreach key {c1:XN c2:XN} {via 1 [expr {$xb - 0.5}] [expr {$T($key) - 0.3}] [expr {$xb + 0.5}] [expr {$T($key) + 0.3}]}
+    }
+    lappend ::TX(c1:XN) $xb
+    lappend ::TX(c2:XN) $xb
+
+    # VDD rail above channel 5; the strips reach it through the VDD spine
+    set G(yrail) [expr {$y + 2.1}]
+    set G(height) [expr {$G(yrail) + 1.5}]
+    caps_n
+    set G(width) [expr {max($xr + 3.0, $G(capx) + 4.5)}]
+    on VDD {rect m3 0 [expr {$G(yrail) - 1.5}] $G(width) $G(height)}
+    label_port VDD m3 0 [expr {$G(height) - 0.5}] 0.5 $G(height)
+    on VSS {rect m3 0 0 $G(width) 3.0}
+    label_port VSS m3 0 0 0.5 0.5
+
+    spines
+    cap_tabs
+    cap_tabs_n
+    tracks
+    wide_n
+    foreach {name key} {dn c2:dn dn_replica c2:dn_replica fn_replica c3:fn_replica} {
+        label_net $name m1 [expr {[tcl::mathfunc::min {*}$::TX($key)] + 0.5}] $T($key)
+    }
+}
+
+# half_n's caps. Left column: XCGO over the mirror (bottom plate onto the OUT strap),
+# the Miller cap XCMN over it. Cc (XCCN) to their right, XCZ beyond, XCD over XCZ.
+proc caps_n {} {
+    global D G
+    set y0 [expr {$G(ytop) + 1.4}]
+    set x0 [expr {$G(margin) + 1.5}]
+    mim XCGO 60 60 [expr {$x0 + 61.86 / 2.0}] [expr {$y0 + 60.4 / 2.0}]
+    mim XCMN 36 36 [expr {$D(XCGO,x2) - 37.86 / 2.0}] [expr {$D(XCGO,y2) + 3.0 + 36.4 / 2.0}]
+    mim XCCN 78 78 [expr {$D(XCGO,x2) + 3.5 + 79.86 / 2.0}] [expr {$y0 + 78.4 / 2.0}]
+    mim XCZ 55 55 [expr {$D(XCCN,x2) + 3.5 + 56.86 / 2.0}] [expr {$y0 + 55.4 / 2.0}]
+    mim XCD 11 11 [expr {$D(XCZ,x2) - 12.86 / 2.0 - 4.0}] [expr {$D(XCZ,y2) + 5.0 + 11.4 / 2.0}]
+    set G(capx) $D(XCZ,x2)
+    if {$D(XCMN,y2) > $G(yrail) - 1.5 - 1.34 || $D(XCD,y2) + 1.6 > $G(yrail) - 1.5 - 0.3} {
+        error "the caps do not fit under the VDD rail"
+    }
+
+    # bottom plates: XCGO onto the mirror's OUT strap, XCCN and XCZ down to the VSS rail,
+    # XCMN's met4 strip across and down into XCCN's top plate (both FN)
+    on OUT {rect m3 [expr {$G(ax1) + 2.0}] [expr {$G(ytop) - 0.5}] [expr {$G(ax1) + 20.0}] [expr {$D(XCGO,y1) + 1.0}]}
+    on VSS {
+        rect m3 [expr {$D(XCCN,x1) + 2.0}] 2.0 [expr {$D(XCCN,x2) - 2.0}] [expr {$D(XCCN,y1) + 1.0}]
+        rect m3 [expr {$D(XCZ,x1) + 2.0}] 2.0 [expr {$D(XCZ,x2) - 2.0}] [expr {$D(XCZ,y1) + 1.0}]
+    }
+    on FN {
+        rect m4 [expr {$D(XCMN,x2) - 0.5}] [expr {$D(XCMN,y) - 2.0}] [expr {$D(XCCN,x1) + 5.0}] [expr {$D(XCMN,y) + 2.0}]
+        rect m4 [expr {$D(XCCN,x1) + 1.0}] [expr {$D(XCCN,y2) - 2.0}] [expr {$D(XCCN,x1) + 5.0}] [expr {$D(XCMN,y) + 2.0}]
+    }
+
+    # plates to the spines: the left column to the left margin, XCZ's and XCD's to the right
+    set G(tabs) [list LG m4 XCGO $D(XCGO,y) XN m4 XCMN [expr {$D(XCMN,y) + 5.0}] FN m3 XCMN [expr {$D(XCMN,y) - 5.0}]]
+    foreach {name layer cap y} $G(tabs) {lappend ::PT($name) $y}
+    set G(rtabs) [list fz XCZ [expr {$D(XCZ,y2) + 1.2}] os1 XCD [expr {$D(XCD,y2) + 1.2}] os2 XCD $D(XCD,y)]
+    foreach {name cap y} $G(rtabs) {
+        lappend ::PT($name) $y
+        set ::SIDE($name) right
+    }
+}
+
+# right-side tabs: a top plate leaves over its cap's top edge on met4, since the cap's
+# bottom plate comes up to met4 along the right edge; a bottom plate (os2) goes out on met3
+proc cap_tabs_n {} {
+    global D G SPX
+    foreach {name cap y} $G(rtabs) {
+        set x $SPX($name)
+        on $name {
+            if {$name eq "os2"} {
+                rect m3 [expr {$D($cap,x2) - 0.5}] [expr {$y - 0.4}] [expr {$x + 0.3}] [expr {$y + 0.4}]
+                vpt 2 $x $y
+            } else {
+                set xt [expr {$D($cap,x2) - 4.0}]
+                rect m4 [expr {$xt - 0.8}] [expr {$D($cap,y2) - 1.5}] [expr {$xt + 0.8}] [expr {$y + 0.4}]
+                rect m4 [expr {$xt - 0.8}] [expr {$y - 0.4}] [expr {$x + 0.3}] [expr {$y + 0.4}]
+                vstack $x $y 2 4
+            }
+        }
+    }
+}
+
+
+# ---------------------------------------------------------------------------------------
 # half_p
 # ---------------------------------------------------------------------------------------
 
