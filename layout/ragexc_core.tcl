@@ -845,7 +845,7 @@ proc half_n {} {
     cap_tabs_n
     tracks
     wide_n
-    foreach {name key} {dn c2:dn dn_replica c2:dn_replica fn_replica c3:fn_replica} {
+    foreach {name key} {dn c3:dn dn_replica c3:dn_replica fn_replica c3:fn_replica} {
         label_net $name m1 [expr {[tcl::mathfunc::min {*}$::TX($key)] + 0.5}] $T($key)
     }
 }
