@@ -650,10 +650,11 @@ proc tier_n_half_n {x0 ys} {
     gate MONC t 0 1 c3:VBNC 0
     set x [expr {$x0 + $bw + 1.2}]
 
-    # 2/1 sinks on VBN under their VBNC cascodes
+    # 2/1 sinks on VBN under their VBNC cascodes, the fold's and the replica fold's
+    # alternating
     set first ""
-    foreach {sink casc drain mid} {MLDN MLDC VBPL ld1 MFN1 MFNC1 FN fn1 MFN2 MFNC2 FN fn2
-            MGA MGAC VGA ga2 MFR1 MFRC1 fn_replica fr1 MFR2 MFRC2 fn_replica fr2} {
+    foreach {sink casc drain mid} {MLDN MLDC VBPL ld1 MGA MGAC VGA ga2 MFN1 MFNC1 FN fn1
+            MFR1 MFRC1 fn_replica fr1 MFN2 MFNC2 FN fn2 MFR2 MFRC2 fn_replica fr2} {
         set bw [width 1 1]
         mos $sink nfet_01v8 2 1 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 1}]
         mos $casc nfet_01v8 2 1 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 4.6}]
