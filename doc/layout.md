@@ -68,3 +68,25 @@ Edit the device's row in the table of its cell at the top of the script: W is th
 ```
 
 Every position follows from the sizes: bands grow, the cell widens when band C needs it, and the assist pair moves to clear band C's long copies. Then change the same device in cells/half_n.spice or cells/half_p.spice, run `make layout`, and `signoff extract signoff/core.toml half_n` for the match. If the riser check stops the build, the message names the two nets and the column. The mirror units (M13, M14, M11, M12) need an even number of fingers, so that units meet on source columns; the script stops otherwise.
+
+## half_n
+
+half_n for the replica loops is drawn by the procedures of the script's half_n section on top of the shared ones. From the bottom edge up it holds:
+
+- The output mirror (M13 and M14a to M14j as 48 fingers of 5/0.5 um) with the VSS rail and the OUT straps, and channel 1 (GN, OUT, XN).
+- Two identical rows of the follower MA2 and its replica LS_N in the order A BB A, A being MA2 and B being LS_N, with 45, 90 and 45 fingers of 10/0.5 um and two dummy fingers at each end (gate, source and body on XN). Each row is a common centroid on its own. Every block sits in an isolated p-well of its own with p-taps on three sides joined to its source (XN for MA2, OUT for LS_N), and each row has one deep n-well whose ring and dividers are tied to VDD. Sources go down and drains and LG go up, so channel 2 between the rows holds the first row's dn, dn_replica and LG and the second row's XN and OUT, and channel 4 the second row's drains and LG.
+- The nfet tier on a VSS tap strip: MON under MONC, the 2/1 sinks under their cascodes (the fold's and the replica fold's alternate), the tails MOT1 and MOT2, the pair MOI1 and MOI2 and the reference diode MRD.
+- Channel 3 and the pfet tier: MDN1 to MDN3, MDR1 to MDR3 and MLD as two rows of 28 fingers of 16/4 um, one diffusion each. The drain columns alternate between dn and dn_replica with MLD's four in the middle, and the second row swaps dn and dn_replica, so the fold's copies and the replica's share a centroid. Beside the first row are MA1 and MA1R side by side (4 fingers of 10/1 um each), MA1D, MOL1 and MOL2 in one diffusion, and MRP over MRPC. The resistors are in the substrate at the right, with their ends down in channel 3.
+- Channel 5 (the second pfet row's drains) and the VDD rail along the top edge.
+
+The caps are over the rows and tiers, never over the mirror. XCGO is at the left over the follower rows with its bottom plate on the mirror's OUT strap, XCMN is above it, XCCN to their right and XCZ and XCD at the right edge. XCCN's and XCZ's bottom plates come down on met3 to the VSS rail beside the mirror, and XCMN's bottom plate reaches XCCN's top plate through met4 (both FN). The top plates of XCGO and XCMN go to the spines at the left edge, those of XCZ and XCD to spines at the right edge. The XN tracks of channels 1 and 2 are 1 um wide and are joined by a 1.2 um met2 strap at the left of the follower rows, because XN carries the mirror's input current from the port.
+
+| figure | half_n |
+| --- | --- |
+| size (um) | 223.6 x 119.2 |
+| area (um2) | 26640 |
+| wiring capacitance (fF) | 5296 |
+| OUT path, typical / high resistance (ohm) | 0.113 / 0.253 |
+| VSS path, typical / high resistance (ohm) | 0.105 / 0.237 |
+
+Size and strap figures from `make layout`, area and wiring capacitance from `signoff run signoff/core.toml --only drc,lvs,pex`, at the commit that added this section. The caps set the width: XCGO, XCCN and XCZ side by side need 206 um beside the spine margin.
