@@ -618,7 +618,6 @@ proc pair_row_n {tag x0 ys below above} {
     rect nwell $xw1 $yi2 $xw2 $yt
     foreach {a b} [lrange $wells 1 end-1] {rect nwell $a $yi1 $b $yi2}
     strip_n n $tag:VDD [expr {$xw1 - 0.9}] [expr {$xw2 + 0.9}] [expr {$ys + 0.715}]
-    set G(pair) [list [expr {$xw1 - 1.43}] [expr {$xw2 + 1.43}]]
     return $yt
 }
 
@@ -816,10 +815,11 @@ proc half_n {} {
     set y [channel c3 [expr {$yn + 9.19 + 0.75}] {XN VBN VBNC os1 os2 rs VSS VBPL FN VGA fn_replica oa1 LO vref fz ga1 dn dn_replica VBP VBPC VDD}]
     set yp [expr {$y + 0.75}]
     set y [channel c5 [expr {$yp + 35.96 + 0.75}] {dn dn_replica VBPL}]
-    pair_row_n 1 $x0 $y1 c1 c2
-    pair_row_n 2 $x0 $y2 c2 c4
-    tier_n_half_n $x0 $yn
-    tier_p_half_n $x0 $yp
+    foreach {top expect} [list [pair_row_n 1 $x0 $y1 c1 c2] [expr {$y1 + $row}] \
+            [pair_row_n 2 $x0 $y2 c2 c4] [expr {$y2 + $row}] \
+            [tier_n_half_n $x0 $yn] [expr {$yn + 9.19}] [tier_p_half_n $x0 $yp] [expr {$yp + 35.96}]] {
+        if {abs($top - $expect) > 0.001} {error "a row or tier ends at $top um, its channel expects $expect um"}
+    }
     set xr [resistors_n [expr {max($G(xn), $G(xp)) + 3.0}] [expr {$yn + 0.99}]]
 
     # XN from the second row's sources down to the first's, past the spines
@@ -851,8 +851,8 @@ proc half_n {} {
     }
 }
 
-# half_n's caps. Left column: XCGO over the mirror (bottom plate onto the OUT strap),
-# the Miller cap XCMN over it. Cc (XCCN) to their right, XCZ beyond, XCD over XCZ.
+# half_n's caps. Left column: XCGO just above the mirror (bottom plate onto the OUT
+# strap), the Miller cap XCMN over it. Cc (XCCN) to their right, XCZ beyond, XCD over XCZ.
 proc caps_n {} {
     global D G
     set y0 [expr {$G(ytop) + 1.4}]
