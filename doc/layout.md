@@ -91,4 +91,4 @@ The caps are over the rows and tiers, never over the mirror. XCGO is at the left
 
 Size and strap figures from `make layout`, area and wiring capacitance from `signoff run signoff/core.toml --only drc,lvs,pex`, at the commit that added this section. The caps set the width: XCGO, XCCN and XCZ side by side need 206 um beside the spine margin.
 
-The drawing costs the N-half loop some phase. With half_n extracted and half_p as schematic, the loop bench reads pm_loop_a 60.9 deg at ff_hot and 70.9 deg at ss_cold, against 66.3 and 72.9 deg with both halves as schematic (row at least 50 deg). The extracted transfer bench at tt reads a gain of 9.99 A/A. Most of dn's 521 fF of wiring (and dn_replica's 518 fF) is the coupling between the follower's own source and drain columns.
+The drawing costs the N-half loop some phase. With half_n extracted and half_p as schematic, the loop bench reads pm_loop_a 60.9 deg at ff_hot and 70.9 deg at ss_cold, against 66.3 and 72.9 deg with both halves as schematic (row at least 50 deg). The extracted transfer bench at tt reads a gain of 9.99 A/A. Of dn's 521 fF of wiring, 206 fF is coupling to XN, mostly between the follower's own source and drain columns, and dn_replica (518 fF) has the same to OUT.
