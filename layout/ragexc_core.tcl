@@ -230,12 +230,30 @@ proc channel {ch y names} {
     return [expr {$y - 0.7}]
 }
 
+# A riser to a track or strip that is not placed yet is kept and drawn by risers.
 proc drop {key x y} {
-    on [netof $key] {
-        wire m2 $x $y $x $::T($key)
-        vpt 1 $x $::T($key)
+    if {[info exists ::T($key)]} {
+        on [netof $key] {
+            wire m2 $x $y $x $::T($key)
+            vpt 1 $x $::T($key)
+        }
+    } else {
+        lappend ::LATER [list $key $x $y]
     }
     lappend ::TX($key) $x
+}
+
+proc risers {} {
+    set later $::LATER
+    set ::LATER {}
+    foreach r $later {
+        lassign $r key x y
+        if {![info exists ::T($key)]} {error "no track or strip $key"}
+        on [netof $key] {
+            wire m2 $x $y $x $::T($key)
+            vpt 1 $x $::T($key)
+        }
+    }
 }
 
 # column k of a device to a track or strip, from its top (t) or bottom (b) end
@@ -277,6 +295,7 @@ proc strip {kind key x1 x2 y} {
 # SIDE(net) says so. Power spines also drop onto their met3 rail.
 proc spines {} {
     global T TX STRIP SPX SIDE G PT
+    risers
     set pieces {}
     foreach key [array names T] {
         if {[info exists TX($key)] || [info exists STRIP($key)]} {
@@ -326,8 +345,8 @@ proc tracks {} {
         }
         if {[info exists STRIP($key)]} {
             lassign $STRIP($key) s1 s2
-            if {$x1 < $s1} {on $name {wire m1 $x1 $T($key) $s1 $T($key) 0.32}}
-            if {$x2 > $s2} {on $name {wire m1 $s2 $T($key) $x2 $T($key) 0.32}}
+            if {$x1 < $s1} {on $name {wire m1 $x1 $T($key) [expr {$s1 + 0.5}] $T($key) 0.29}}
+            if {$x2 > $s2} {on $name {wire m1 [expr {$s2 - 0.5}] $T($key) $x2 $T($key) 0.29}}
         } else {
             on $name {wire m1 $x1 $T($key) $x2 $T($key) 0.32}
         }
@@ -719,7 +738,7 @@ proc tier_n_half_p {x0 ys} {
     # MSXD and MSN on a common source
     set bw [width 2 4]
     mos MSXN nfet_01v8 1 4 2 [expr {$x + $bw / 2.0}] [expr {$ydb + 0.5}]
-    on sx {set yg [gbar MSXN b 0 1]}
+    on sx {set yg [gbar MSXN b 0 1 [expr {[col MSXN 0] - 0.13}]]}
     rise MSXN 0 b c3:sx
     tie sx [col MSXN 0] $yg
     rise MSXN 2 b c3:LO
@@ -758,7 +777,7 @@ proc half_p {} {
     set y [pair_p $xa [expr {$y + 0.75}]]
     set y [channel c2 [expr {$y + 0.75}] {LG DP dp_replica}]
     set y [tier_p_half_p [expr {$G(margin) + 2.0}] [expr {$y + 0.75}]]
-    set y [channel c3 [expr {$y + 0.75}] {XP PBG VBP VBPC VSS FP fp_replica VBNL VGB VREF PBC sa sb sx LO gb2 vr2 DP dp_replica VBN VBNC}]
+    set y [channel c3 [expr {$y + 0.75}] {XP PBG VBP VBPC VSS FP fp_replica VBNL VGB sx VREF PBC sa sb LO gb2 vr2 DP dp_replica VBN VBNC}]
     set y [tier_n_half_p [expr {$G(margin) + 2.0}] [expr {$y + 0.75}]]
 
     # VSS rail over the top strip, joined to it along its length
@@ -837,6 +856,7 @@ foreach cell $cells {
     array unset PT
     set straps {}
     set shapes {}
+    set LATER {}
     set portorder $portnames($cell)
     load $cell -force
     if {$cell eq "half_p"} {
