@@ -618,6 +618,7 @@ proc tier_p_half_p {x0 ys} {
             rise $casc $k t c3:$drain
         }
         foreach k {1 3} {link $mid $sink $k t $casc $k b}
+        on $mid {wire m2 [col $sink 1] [expr {$ydb + 10.9}] [col $sink 3] [expr {$ydb + 10.9}]}
         set x [expr {$x + $bw + 1.0}]
     }
     set xe [expr {$x - 1.0}]
