@@ -607,18 +607,19 @@ proc tier_p_half_p {x0 ys} {
     global D G
     set ydb [expr {$ys + 0.99}]
 
-    # 40/2 sources on PBG under their PBC cascodes
+    # 40/2 sources on PBG under their PBC cascodes, four fingers of wf each
+    set wf 10.0
     set x $x0
     foreach {sink casc drain mid} {MPB MPBC PBG pb1 MOP MOPC XP op1 MFP MFPC FP fp1 MRF MRFC fp_replica rf1} {
         set bw [width 4 2]
-        mos $sink pfet_01v8_lvt 10 2 4 [expr {$x + $bw / 2.0}] [expr {$ydb + 5}]
-        mos $casc pfet_01v8_lvt 10 2 4 [expr {$x + $bw / 2.0}] [expr {$ydb + 16.6}]
+        mos $sink pfet_01v8_lvt $wf 2 4 [expr {$x + $bw / 2.0}] [expr {$ydb + $wf / 2.0}]
+        mos $casc pfet_01v8_lvt $wf 2 4 [expr {$x + $bw / 2.0}] [expr {$ydb + 1.5 * $wf + 1.6}]
         foreach k {0 2 4} {
             rise $sink $k b P0:VDD
             rise $casc $k t c3:$drain
         }
         foreach k {1 3} {link $mid $sink $k t $casc $k b}
-        on $mid {wire m2 [col $sink 1] [expr {$ydb + 10.9}] [col $sink 3] [expr {$ydb + 10.9}]}
+        on $mid {wire m2 [col $sink 1] [expr {$ydb + $wf + 0.9}] [col $sink 3] [expr {$ydb + $wf + 0.9}]}
         set x [expr {$x + $bw + 1.0}]
     }
     set xe [expr {$x - 1.0}]
@@ -673,7 +674,7 @@ proc tier_p_half_p {x0 ys} {
         }
     }
 
-    set yt [expr {$ydb + 21.6 + 0.99}]
+    set yt [expr {$ydb + 2 * $wf + 1.6 + 0.99}]
     strip n P0:VDD [expr {$x0 - 0.5}] [expr {$xe + 0.5}] $ys
     strip n P1:VDD [expr {$x0 - 0.5}] [expr {$xe + 0.5}] $yt
     rect nwell [expr {$x0 - 1.2}] [expr {$ys - 0.6}] [expr {$xe + 1.2}] [expr {$yt + 0.6}]
@@ -697,9 +698,11 @@ proc tier_n_half_p {x0 ys} {
     global D G
     set ydb [expr {$ys + 0.99}]
 
-    # fold sinks and VBNL's diode in one diffusion, drains DP dp_replica VBNL dp_replica DP
+    # fold sinks and VBNL's diode in one diffusion, drains DP dp_replica VBNL dp_replica DP,
+    # two fingers of wd each on a drain
+    set wd 16.0
     set bw [width 10 4]
-    mos MDF nfet_01v8 16 4 10 [expr {$x0 + $bw / 2.0}] [expr {$ydb + 8}]
+    mos MDF nfet_01v8 $wd 4 10 [expr {$x0 + $bw / 2.0}] [expr {$ydb + $wd / 2.0}]
     on VBNL {set yg [gbar MDF b 0 9]}
     foreach k {1 3 5 7 9} drain {DP dp_replica VBNL dp_replica DP} {rise MDF $k b c3:$drain}
     tie VBNL [col MDF 5] $yg
@@ -761,7 +764,7 @@ proc tier_n_half_p {x0 ys} {
     set xe [expr {$xv + 0.5}]
     set G(xn) $xe
 
-    set yt [expr {$ydb + 16 + 0.99}]
+    set yt [expr {$ydb + max($wd, 8.0) + 0.99}]
     strip p N0:VSS [expr {$x0 - 0.5}] [expr {$xe + 0.5}] $ys
     strip p N1:VSS [expr {$x0 - 0.5}] [expr {$xe + 0.5}] $yt
     return $yt
