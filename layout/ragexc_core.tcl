@@ -816,7 +816,7 @@ proc caps_p {} {
     if {$D(XCCP,x2) > $G(width) - 0.5 || $D(XCM,y2) > $G(yrail) - 1.5 - 1.34} {error "the caps do not fit"}
 
     # bottom plates: XCLG onto the mirror's OUT strap, XCCP down to the VDD rail beyond
-    # the mirror, XCM's met4 strip across the gap into XCCP's top plate (both FP)
+    # the mirror, and a met4 strip from XCM's bottom plate contact into XCCP's top plate (both FP)
     on OUT {rect m3 [expr {$G(ax1) + 2.0}] [expr {$G(ytop) - 0.5}] [expr {$G(ax1) + 20.0}] [expr {$D(XCLG,y1) + 1.0}]}
     on VDD {rect m3 [expr {$G(ax2) + 1.5}] 2.0 $D(XCCP,x2) [expr {$D(XCCP,y1) + 1.0}]}
     on FP {rect m4 [expr {$D(XCM,x2) - 0.5}] [expr {$D(XCM,y) - 2.0}] [expr {$D(XCCP,x1) + 3.0}] [expr {$D(XCM,y) + 2.0}]}

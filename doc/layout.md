@@ -1,37 +1,45 @@
 # Drawn core: half_n and half_p
 
-The drawn core is the output branch, the cells half_n and half_p. Both are drawn by one Magic Tcl script, layout/ragexc_core.tcl, which places the kit's generated devices (`magic::gencell sky130::...`) at explicit positions and wires them with paint, vias and labels. The two halves are complements of each other, so one set of procedures draws both: each device has a role (mirror input, follower, shifter, feed copy and so on), and a short table per cell at the top of the script gives each role its instance, type, W, L and fingers. `make layout` writes build/layout/half_n.gds and half_p.gds, and `make layout-png` writes the pictures doc/layout_half_n.png and doc/layout_half_p.png.
+The drawn core is the output branch, the cells half_n and half_p. Both are drawn by one Magic Tcl script, layout/ragexc_core.tcl, which places the kit's generated devices (`magic::gencell sky130::...`) at explicit positions and wires them with paint, vias and labels. The procedures at the top of the script draw what both halves share: the output mirror, tap strips, routing channels of met1 tracks reached by met2 risers, the spines that join a net's channels, the strap records and the shape check. Below them each cell has a section of its own that places its devices and calls them. `make layout` writes build/layout/half_n.gds and half_p.gds with their strap records, and `make layout-png` writes the pictures doc/layout_half_n.png and doc/layout_half_p.png.
 
-![half_n](layout_half_n.png)
+![half_p](layout_half_p.png)
 
 ## Floorplan
 
-From the bottom edge up, each cell holds:
+The cells are built in horizontal bands. In half_p, from the bottom edge up:
 
-- The mirror's rail (VSS in half_n, VDD in half_p) in met3 along the bottom edge, with the output mirror over it. The mirror is one row: the input unit (M13 or M11) in the middle, five output units on each side and two dummy fingers at each end whose gate, source and drain are all on the rail. Every source and drain column is a stack of via1 and via2 up to two met3 straps under the row, the rail below the row's centre and OUT above it, and OUT continues through via3 into a met4 plate over the whole row down to the bottom edge. M13 and M11 share the source columns and straps of the output units.
-- Channel 1: met1 tracks for the mirror gate, the mirror input, the sense tap and the sink bias, and band B's rail tap.
-- Band B: the follower and the shifter side by side in the middle, same orientation, each in its own well with its body on its source (in half_n an isolated p-well, with the deep n-well's ring and divider tied to VDD; in half_p an n-well each). The bias stacks (cascode over sink) are on the left, the far-side assist pair (MFA1a, MFA2, MFA1b in that order) and its four tail devices on the right.
-- Channel 2: met1 tracks for the loop nets.
-- Band C: the four long copies (feed, diode, two fold copies) with one gate bar, the fold device, its gate replica, the auxiliary device, the assist loads (each over its pair device, drain column on drain column) and the pull device, then the two resistors in the substrate.
-- Cc and the assist cap (cap_mim_m3_1, 78 x 78 um and 44 x 44 um) over bands B and C, and the other rail in met3 along the top edge.
+- VDD in met3 along the bottom edge, with the output mirror over it. The mirror is one row of 70 fingers of 10/1 (six per 60/1 unit): M11 in the middle, five M12 units on each side and two dummy fingers at each end whose gate, source and drain are all on VDD. Every source and drain column is a stack of via1 and via2 up to two met3 straps under the row, VDD below the row's centre and OUT above it, and OUT continues through via3 into a met4 plate over the whole row down to the bottom edge. M11 shares the source columns and straps of the output units.
+- Channel 1: tracks for GP, XP and OUT.
+- The follower pair: MB2 and its replica LS_P, each 2400/0.35 as 96 fingers of 25 um, in one n-well on OUT with an n-tap strip below and above. They are nine blocks in a one-dimensional common centroid, B AA BB AA BB AA BB AA B, where each letter is 12 fingers, A is MB2 and B is LS_P. Every block has the same orientation, and the row ends in two dummy fingers at each side with gate, source and drain on OUT. Sources go down into channel 1 (MB2's to XP, LS_P's to OUT), drains go up into channel 2, and the LG gate bars cover both rows of gate contacts.
+- Channel 2: tracks for LG, DP and dp_replica.
+- The pfet tier, in one n-well on VDD. On the left are the four 40/2 sources on PBG under their 40/2 cascodes on PBC (MPB, MOP, MFP and MRF, so that FP's unit sits next to its copy), each four fingers of 10 um. Next are the three 4/1 units on VBP under their VBPC cascodes (MLDP, MGB, MVR), then the second stage's loads: MSX, the sixteen 4/2 diodes in one row in the order sa, sb, sa by 4, 8 and 4 fingers, and MSO. The four resistors stand in the substrate to the right of the well, with both ends at the top: RFOLD in 12 segments, RPB in 4, RGB and RVR in 2 each.
+- Channel 3: 21 tracks for the bias and loop nets.
+- The nfet tier, between p-tap strips. The fold's two sinks (MDP1, MDP2), their copies (MRD1, MRD2) and the VBNL diode (MLD) are one diffusion of ten 16/4 fingers whose drains read DP, dp_replica, VBNL, dp_replica, DP from left to right, so the copies and the sinks share one centroid. MB1 stands beside its copy MRB1, followed by MB1R and MVD, the second stage's pair on a shared source with MST above it, MSXD and MSN on a shared source, and MPBNC under MPBN.
+- VSS in met3 along the top edge, over the upper p-tap strip and joined to it every 10 um.
 
-Only met1 and met2 run under the caps: tracks are met1 and every device terminal reaches its track through a met2 riser. The caps are not over the output mirror, because the 8 mA straps there use met3 and met4, and the MIM's bottom plate is met3.
+The three caps (cap_mim_m3_1) lie over the pair and the tiers: XCLG (50 x 50 um) and XCM (30 x 30 um) in a column on the left and Cc (XCCP, 78 x 78 um) on the right. None of them covers the output mirror, because the 8 mA straps there use met3 and met4 and the MIM's bottom plate is met3. Under the caps the wiring is met1 tracks and met2 risers, and met3 and met4 carry only the caps' own plate connections. XCLG's bottom plate reaches the mirror's OUT strap through a met3 strip, Cc's bottom plate reaches the VDD rail beside the mirror, and a met4 strip joins XCM's bottom plate contact to Cc's top plate (both FP). LG, XP and FP reach their spines through met4 and met3 tabs.
 
-The sense tap is the mirror's OUT drain column next to the input unit. Its met2 strip goes straight up into the shifter's source bar and lands on the sense track, which takes it to the assist pair's OUT-side gate, so no load current flows in it. The input unit's drain columns are joined above the row and go up into the follower's source bar in the same way.
+A net with pieces in more than one channel is joined by a vertical met2 spine in the 12 um margin at the left edge, and the VDD and VSS spines also land on their rails. The sense tap is the mirror's OUT drain column next to M11: it rises straight into channel 1's OUT track, which feeds LS_P's sources and the pair's well, so no load current flows in it. M11's drain columns are joined above the row and rise into the XP track in the same way.
 
-The P mirror is drawn with 10 um fingers (six per 60/1 unit), so that it stays one row of 70 fingers (90 um) like the N mirror. The long copies are one row in each cell: in half_p four fingers of 8 um each, under Cc; in half_n eight fingers of 16 um each (128/4), since 32 um fingers put p-diffusion more than 15 um from an n-tap (the kit's latch-up rule LU.3). In half_n that row sets the cell's width, and the area beside Cc over it is unused. Both differ from the 5 um fingers that the cells' junction estimates assume, and the extracted netlists carry the drawn junctions.
+The drawn finger widths are not the schematic's (25 um in the pair against 60 um units, 10 um fingers for the 40/2 devices, 16 um for the 32/4 sinks). The match adds parallel fingers up, and the extracted netlists carry the drawn junctions.
 
 ## Ports
 
-The signal ports are met1 labels at the left edge. The mirror gate and the assist output come out twice (GN and FN, AN and AG), and the level above joins them.
+The signal ports are met1 labels at the left edge, on the first track of each net. The mirror gate and the level shift's output come out twice (GP and FP, LO and LG), and the level above joins them.
 
-| port (half_n / half_p) | layer | place |
-| --- | --- | --- |
-| OUT | met4 | bottom edge, under the mirror |
-| VSS / VDD | met3 | bottom edge rail |
-| VDD / VSS | met3 | top edge rail |
-| XN / XP, FN / FP, GN / GP, AN, AG | met1 | left edge |
-| VBN, VBNC, VBP, VBPC | met1 | left edge (VBPC in half_n and VBNC in half_p connect to nothing) |
+| port | layer | place in half_p | place in half_n |
+| --- | --- | --- | --- |
+| OUT | met4 | bottom edge, under the mirror | |
+| XP / XN | met1 | left edge | |
+| FP / FN | met1 | left edge | |
+| GP / GN | met1 | left edge | |
+| LO | met1 | left edge | |
+| LG | met1 | left edge | |
+| VBN, VBNC, VBP, VBPC | met1 | left edge | |
+| VDD | met3 | bottom edge rail | |
+| VSS | met3 | top edge rail | |
+
+The port order is OUT XP FP GP LO LG VBN VBNC VBP VBPC VDD VSS in half_p and OUT XN FN GN LO LG VBN VBNC VBP VBPC VDD VSS in half_n.
 
 ## Strap budget
 
@@ -39,32 +47,41 @@ Design review R8 keeps every 8 mA path below 0.3 ohm from finger to pin, because
 
 | cell | path | typical (ohm) | high resistance (ohm) |
 | --- | --- | --- | --- |
-| half_n | OUT | 0.113 | 0.253 |
-| half_n | VSS | 0.105 | 0.237 |
+| half_n | OUT | | |
+| half_n | VSS | | |
 | half_p | OUT | 0.055 | 0.103 |
 | half_p | VDD | 0.051 | 0.097 |
 
-Figures from `make layout` (scripts/strap_budget.py) at the commit that added this file. In half_n most of it is the mcon, via1 and via2 cuts of the 20 output drain columns; half_p has 30 of twice the length.
+Figures for half_p from `python3 scripts/strap_budget.py --dir build/layout half_p` on the drawing that first passed the match with the replica loop. Most of it is the mcon, via1 and via2 cuts and the met2 strips of the 30 output drain columns.
 
 ## Checks
 
-`signoff run signoff/core.toml --only drc,lvs,pex` passes DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction for both cells. The script runs Magic's full DRC itself after writing the GDS and fails on an error, and it stops before writing anything if two met2 risers of different nets would share a column, or two of one net would end on one track less than a via apart.
+The script runs Magic's full DRC itself after writing the GDS and fails on an error. Before it writes anything it also stops if two metal shapes of different nets touch or come closer than the layer's spacing, naming both nets and the place. `signoff run signoff/core.toml --only drc,lvs,pex` checks DRC with the kit's KLayout deck and Magic's full rules, the match against cells/half_n.spice and cells/half_p.spice, and the extraction.
 
 | figure | half_n | half_p |
 | --- | --- | --- |
-| size (um) | 191.7 x 94.8 | 145.2 x 99.8 |
-| area (um2) | 18173 | 14489 |
-| wiring capacitance (fF) | 2216 | 2318 |
+| size (um) | | 150.0 x 106.9 |
+| area (um2) | | 16036 |
+| Magic DRC errors (script) | | 0 |
+| DRC (KLayout and Magic) | | no violation |
+| LVS | | 146 devices and 12 ports match |
+| wiring capacitance (fF) | | 3981 |
 
-Figures from `signoff run signoff/core.toml` at the commit that drew half_n's feed copies at 128/4 and XCM at 22 x 22 um. On the extracted netlists the core bench reads 2.07 MHz at tt and 1.68 MHz at ss_hot, the least over the five corners (the lower of the two halves, row core_bandwidth, at least 1 MHz).
+Figures for half_p from `make build/layout/half_p.gds` and `signoff run signoff/core.toml --only drc,lvs,pex` on the same drawing. Most of the wiring capacitance sits inside the follower pair, between the met1 of neighbouring source and drain columns: 278 fF from DP to XP, 316 fF from dp_replica to OUT and 371 fF from LG to OUT.
 
 ## Changing a device size
 
-Edit the device's row in the table of its cell at the top of the script: W is the total width and the finger width is W over fingers, so keep fingers such that each finger stays within about 10 um. For example, a follower and shifter of 120/0.35 in half_n are
+The sizes are set in the procedure that draws each group, in the half_p section of the script:
 
-```
-    follow   MA2    nfet_01v8_lvt     120    0.35 24
-    shift    LSN    nfet_01v8_lvt     120    0.35 24
-```
+| group | procedure | setting |
+| --- | --- | --- |
+| MB2 and LS_P | pair_p | finger width w, length l, and the block sequence seq (device and fingers per block) |
+| 40/2 sources and cascodes | tier_p_half_p | finger width wf (four fingers each) |
+| 4/1 units, second stage loads | tier_p_half_p | the mos calls in their loops |
+| resistors | tier_p_half_p | length and segment count in the resistor list |
+| fold sinks, copies and VBNL diode | tier_n_half_p | finger width wd (two fingers on each drain) |
+| MB1, copies, pair, sinks | tier_n_half_p | the mos calls |
+| caps | caps_p | the mim calls |
+| output mirror | half_p | the mirror call: finger width, length, fingers per unit |
 
-Every position follows from the sizes: bands grow, the cell widens when band C needs it, and the assist pair moves to clear band C's long copies. Then change the same device in cells/half_n.spice or cells/half_p.spice, run `make layout`, and `signoff extract signoff/core.toml half_n` for the match. If the riser check stops the build, the message names the two nets and the column. The mirror units (M13, M14, M11, M12) need an even number of fingers, so that units meet on source columns; the script stops otherwise.
+For example, MB2 and LS_P at 1920/0.35 each are the same 96 fingers at 20 um, so only `set w 20.0` in pair_p changes. Positions follow from the sizes: the bands grow and the tracks follow. Then change the same devices in cells/half_p.spice, run `make layout`, and `signoff run signoff/core.toml --only drc,lvs,pex` for the match. If the shape check stops the build, its message names the two nets, the layer and the place. Two risers in one column usually cause it, and reordering the channel's tracks (the list in the channel call in half_p) or moving one device by a column pitch cures it. The mirror units need an even number of fingers, so that units meet on source columns, and the script stops otherwise.
