@@ -128,10 +128,11 @@ proc center {name x y} {
         $name,x1 $x1 $name,y1 $y1 $name,x2 $x2 $name,y2 $y2]
 }
 
-# transistor of nf fingers, each w wide, centred on (x, y)
-proc mos {name type w l nf x y} {
+# transistor of nf fingers, each w wide, centred on (x, y); further generator
+# parameters may follow
+proc mos {name type w l nf x y args} {
     global D
-    gen $name $type w $w l $l nf $nf guard 0
+    gen $name $type w $w l $l nf $nf guard 0 {*}$args
     center $name $x $y
     array set D [list $name,type $type $name,w $w $name,l $l $name,nf $nf]
 }
@@ -525,10 +526,14 @@ proc mirror_taps {} {
 # MB2 and its replica LS_P in one n-well on OUT, 25 um fingers in a one-dimensional
 # common centroid (B AA BB AA BB AA BB AA B, B being LS_P), two dummies at each end.
 # Sources go down into channel 1, drains up into channel 2, LG between the blocks.
+# Source columns carry met1 only over their lowest metal percent and drain columns only
+# over their highest: full columns put 0.3 pF between each drain and its source, which
+# cost the replica loop about 5 deg.
 proc pair_p {xc ys} {
     global D G
     set w 25.0
     set l 0.35
+    set metal 8
     set seq {LSP 12 MB2 24 LSP 24 MB2 24 LSP 24 MB2 24 LSP 24 MB2 24 LSP 12}
     set nets {MB2 {XP DP} LSP {OUT dp_replica}}
     set yc [expr {$ys + 0.99 + $w / 2.0}]
@@ -545,13 +550,19 @@ proc pair_p {xc ys} {
         set nd [expr {$nf + $lead + ($i == $n - 1 ? 2 : 0)}]
         set name ${dev}_$i
         set bw [width $nd $l]
-        mos $name pfet_01v8_lvt $w $l $nd [expr {$x + $bw / 2.0}] $yc
+        mos $name pfet_01v8_lvt $w $l $nd [expr {$x + $bw / 2.0}] $yc viasrc -$metal viadrn +$metal
         lassign [dict get $nets $dev] src drn
         for {set k 0} {$k <= $nd} {incr k} {
-            if {$k < $lead || $k > $lead + $nf || ($k - $lead) % 2 == 0} {
-                set s [expr {$k < $lead || $k > $lead + $nf ? "OUT" : $src}]
+            set dummy [expr {$k < $lead || $k > $lead + $nf}]
+            if {$k % 2 == 0} {
+                set s [expr {$dummy ? "OUT" : $src}]
                 rise $name $k b c1:$s
                 if {$s eq "OUT"} {tie OUT [col $name $k] $ys}
+            } elseif {$dummy} {
+                on OUT {
+                    wire m2 [col $name $k] [cvia $name $k t] [col $name $k] $yt
+                    vpt 1 [col $name $k] $yt
+                }
             } else {
                 rise $name $k t c2:$drn
             }
@@ -578,7 +589,8 @@ proc pair_p {xc ys} {
         drop c2:LG $xg $ygt
     }
 
-    # dummies: gates tied to the end columns, which reach the top strip as well
+    # dummies: gates tied to the end columns, which run in met2 up to the top strip, so
+    # that the middle columns of the dummies reach OUT through metal and not the well
     foreach {dev f k} [list $first 0 0 $last [expr {$nl - 2}] $nl] {
         set xk [col $dev $k]
         set xa [expr {$k == 0 ? $xk - 0.2 : [finger $dev $f] - $l / 2.0 + 0.02}]
@@ -586,7 +598,7 @@ proc pair_p {xc ys} {
         on OUT {
             tie OUT $xk [gbar $dev b $f [expr {$f + 1}] $xa $xb]
             gbar $dev t $f [expr {$f + 1}] $xa $xb
-            wire m2 $xk [cvia $dev $k t] $xk $yt
+            wire m2 $xk [expr {$D($dev,y) - $w / 2.0}] $xk $yt
             vpt 1 $xk $yt
         }
     }
@@ -607,31 +619,8 @@ proc tier_p_half_p {x0 ys} {
     global D G
     set ydb [expr {$ys + 0.99}]
 
-    # 40/2 sources on PBG under their PBC cascodes, four fingers of wf each
-    set wf 10.0
-    set x $x0
-    foreach {sink casc drain mid} {MPB MPBC PBG pb1 MOP MOPC XP op1 MFP MFPC FP fp1 MRF MRFC fp_replica rf1} {
-        set bw [width 4 2]
-        mos $sink pfet_01v8_lvt $wf 2 4 [expr {$x + $bw / 2.0}] [expr {$ydb + $wf / 2.0}]
-        mos $casc pfet_01v8_lvt $wf 2 4 [expr {$x + $bw / 2.0}] [expr {$ydb + 1.5 * $wf + 1.6}]
-        foreach k {0 2 4} {
-            rise $sink $k b P0:VDD
-            rise $casc $k t c3:$drain
-        }
-        foreach k {1 3} {link $mid $sink $k t $casc $k b}
-        on $mid {wire m2 [col $sink 1] [expr {$ydb + $wf + 0.9}] [col $sink 3] [expr {$ydb + $wf + 0.9}]}
-        set x [expr {$x + $bw + 1.0}]
-    }
-    set xe [expr {$x - 1.0}]
-    on PBG {set yg [gbar MPB t 0 0 "" [expr {$xe + 0.6}]]}
-    tie PBG [expr {$xe + 0.45}] $yg
-    drop c3:PBG [expr {$xe + 0.45}] $yg
-    on PBC {set yg [gbar MPBC t 0 0 "" [expr {[finger MRFC 3] + 0.98}]]}
-    tie PBC [finger MPBC 0] $yg
-    drop c3:PBC [finger MPBC 0] $yg
-
     # 4/1 units on VBP under their VBPC cascodes
-    set x [expr {$xe + 1.6}]
+    set x $x0
     foreach {sink casc drain mid} {MLDP MLDC VBNL ld1 MGB MGBC VGB gb1 MVR MVRC VREF vr1} {
         set bw [width 1 1]
         mos $sink pfet_01v8_lvt 4 1 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 2}]
@@ -674,6 +663,31 @@ proc tier_p_half_p {x0 ys} {
         }
     }
 
+    # 40/2 sources on PBG under their PBC cascodes, four fingers of wf each
+    # fp_replica is the replica loop's node most sensitive to wiring, so MRF ends the row
+    # next to RFOLD, with MB1's copy and the stage's pair under them in the nfet tier.
+    set wf 10.0
+    set x [expr {$xe + 2.0}]
+    foreach {sink casc drain mid} {MPB MPBC PBG pb1 MOP MOPC XP op1 MFP MFPC FP fp1 MRF MRFC fp_replica rf1} {
+        set bw [width 4 2]
+        mos $sink pfet_01v8_lvt $wf 2 4 [expr {$x + $bw / 2.0}] [expr {$ydb + $wf / 2.0}]
+        mos $casc pfet_01v8_lvt $wf 2 4 [expr {$x + $bw / 2.0}] [expr {$ydb + 1.5 * $wf + 1.6}]
+        foreach k {0 2 4} {
+            rise $sink $k b P0:VDD
+            rise $casc $k t c3:$drain
+        }
+        foreach k {1 3} {link $mid $sink $k t $casc $k b}
+        on $mid {wire m2 [col $sink 1] [expr {$ydb + $wf + 0.9}] [col $sink 3] [expr {$ydb + $wf + 0.9}]}
+        set x [expr {$x + $bw + 1.0}]
+    }
+    set xe [expr {$x - 1.0}]
+    on PBG {set yg [gbar MPB t 0 0 "" [expr {$xe + 0.6}]]}
+    tie PBG [expr {$xe + 0.45}] $yg
+    drop c3:PBG [expr {$xe + 0.45}] $yg
+    on PBC {set yg [gbar MPBC t 0 0 "" [expr {[finger MRFC 3] + 0.98}]]}
+    tie PBC [finger MPBC 0] $yg
+    drop c3:PBC [finger MPBC 0] $yg
+
     set yt [expr {$ydb + 2 * $wf + 1.6 + 0.99}]
     strip n P0:VDD [expr {$x0 - 0.5}] [expr {$xe + 0.5}] $ys
     strip n P1:VDD [expr {$x0 - 0.5}] [expr {$xe + 0.5}] $yt
@@ -707,37 +721,7 @@ proc tier_n_half_p {x0 ys} {
     foreach k {1 3 5 7 9} drain {DP dp_replica VBNL dp_replica DP} {rise MDF $k b c3:$drain}
     tie VBNL [col MDF 5] $yg
     for {set k 0} {$k <= 10} {incr k 2} {rise MDF $k t N1:VSS}
-    set x [expr {$x0 + $bw + 1.2}]
-
-    # MB1, its copy and MB1's gate diode on VGB; the reference diode on VREF
-    foreach dev {MB1 MRB1 MB1R MVD} src {DP dp_replica gb2 vr2} drain {FP fp_replica VGB VREF} {
-        set bw [width 1 1]
-        mos $dev nfet_01v8 8 1 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 4}]
-        rise $dev 0 b c3:$src
-        rise $dev 1 b c3:$drain
-        set x [expr {$x + $bw + 1.2}]
-    }
-    on VGB {set yg [gbar MB1 b 0 0 "" [expr {[col MB1R 1] + 0.2}]]}
-    tie VGB [col MB1R 1] $yg
-    on VREF {set yg [gbar MVD b 0 0 "" [expr {[col MVD 1] + 0.2}]]}
-    tie VREF [col MVD 1] $yg
-
-    # second stage pair on a common source, MST above it
-    set x [expr {$x + 0.6}]
-    set bw [width 2 1]
-    mos MSAB nfet_01v8_lvt 2 1 2 [expr {$x + $bw / 2.0}] [expr {$ydb + 1}]
-    mos MST nfet_01v8 2 1 1 [expr {[col MSAB 1] - 0.645}] [expr {$ydb + 4.6}]
-    rise MSAB 0 b c3:sa
-    rise MSAB 2 b c3:sb
-    gate MSAB b 0 0 c3:VREF
-    gate MSAB b 1 1 c3:fp_replica
-    link stail MSAB 1 t MST 1 b
-    rise MST 0 t N1:VSS
-    set xv [expr {$x + $bw + 0.5}]
-    on VBN {set yg [gbar MST b 0 0 "" [expr {$xv + 0.15}]]}
-    tie VBN $xv $yg
-    drop c3:VBN $xv $yg
-    set x [expr {$xv + 1.2}]
+    set x [expr {$x0 + $bw + 2.0}]
 
     # MSXD and MSN on a common source
     set bw [width 2 4]
@@ -759,6 +743,43 @@ proc tier_n_half_p {x0 ys} {
     rise MPBN 0 t N1:VSS
     set xv [expr {$x + $bw + 0.5}]
     on VBN {set yg [gbar MPBN b 0 0 "" [expr {$xv + 0.15}]]}
+    tie VBN $xv $yg
+    drop c3:VBN $xv $yg
+    set x [expr {$xv + 1.2}]
+
+    # the reference diode on VREF
+    set bw [width 1 1]
+    mos MVD nfet_01v8 8 1 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 4}]
+    rise MVD 0 b c3:vr2
+    rise MVD 1 b c3:VREF
+    on VREF {set yg [gbar MVD b 0 0 "" [expr {[col MVD 1] + 0.2}]]}
+    tie VREF [col MVD 1] $yg
+    set x [expr {$x + $bw + 1.2}]
+
+    # MB1's gate diode, MB1 and its copy on VGB, under MRF
+    set x [expr {max($x, $D(MRF,x1) - 2.0)}]
+    foreach dev {MB1R MB1 MRB1} src {gb2 DP dp_replica} drain {VGB FP fp_replica} {
+        mos $dev nfet_01v8 8 1 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 4}]
+        rise $dev 0 b c3:$src
+        rise $dev 1 b c3:$drain
+        set x [expr {$x + $bw + 1.2}]
+    }
+    on VGB {set yg [gbar MB1R b 0 0 "" [expr {[finger MRB1 0] + 0.48}]]}
+    tie VGB [col MB1R 1] $yg
+
+    # second stage pair on a common source, MST above it
+    set x [expr {$x + 0.6}]
+    set bw [width 2 1]
+    mos MSAB nfet_01v8_lvt 2 1 2 [expr {$x + $bw / 2.0}] [expr {$ydb + 1}]
+    mos MST nfet_01v8 2 1 1 [expr {[col MSAB 1] - 0.645}] [expr {$ydb + 4.6}]
+    rise MSAB 0 b c3:sa
+    rise MSAB 2 b c3:sb
+    gate MSAB b 0 0 c3:VREF
+    gate MSAB b 1 1 c3:fp_replica
+    link stail MSAB 1 t MST 1 b
+    rise MST 0 t N1:VSS
+    set xv [expr {$x + $bw + 0.5}]
+    on VBN {set yg [gbar MST b 0 0 "" [expr {$xv + 0.15}]]}
     tie VBN $xv $yg
     drop c3:VBN $xv $yg
     set xe [expr {$xv + 0.5}]
@@ -790,7 +811,11 @@ proc half_p {} {
     set G(height) [expr {$y + 1.5}]
     on VSS {
         rect m3 0 [expr {$y - 1.5}] $G(width) $G(height)
-        for {set x [expr {$G(margin) + 2.0}]} {$x < $G(xn)} {set x [expr {$x + 10.0}]} {vstack $x $y 1 3}
+        for {set x [expr {$G(margin) + 2.0}]} {$x < $G(xn)} {set x [expr {$x + 10.0}]} {
+            set clear 1
+            foreach xr $::TX(N1:VSS) {if {abs($xr - $x) < 0.8} {set clear 0}}
+            if {$clear} {vstack $x $y 1 3}
+        }
     }
     label_port VSS m3 0 [expr {$G(height) - 0.5}] 0.5 $G(height)
     on VDD {rect m3 0 0 $G(width) 3.0}
