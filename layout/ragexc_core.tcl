@@ -618,6 +618,7 @@ proc pair_p {xc ys} {
 proc tier_p_half_p {x0 ys} {
     global D G
     set ydb [expr {$ys + 0.99}]
+    set wf 10.0
 
     # 4/1 units on VBP under their VBPC cascodes
     set x $x0
@@ -640,42 +641,53 @@ proc tier_p_half_p {x0 ys} {
 
     # second stage load: MSX, the two diodes in an A A B B B B A A order of 4/2
     # fingers (A on sa, B on sb), MSO
+    # They sit at the top of the tier with their sources on the top strip, and each diode
+    # group's drains meet on its gate bar, so sa and sb rise into channel 3 once per group.
     set x [expr {$xe + 2.0}]
+    set yl [expr {$ydb + 2 * $wf + 1.6 - 2.0}]
     set bw [width 1 2]
-    mos MSX pfet_01v8_lvt 4 2 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 2}]
+    mos MSX pfet_01v8_lvt 4 2 1 [expr {$x + $bw / 2.0}] $yl
     set x [expr {$x + $bw + 1.2}]
     set bl [width 16 2]
-    mos MSL pfet_01v8_lvt 4 2 16 [expr {$x + $bl / 2.0}] [expr {$ydb + 2}]
+    mos MSL pfet_01v8_lvt 4 2 16 [expr {$x + $bl / 2.0}] $yl
     set x [expr {$x + $bl + 1.2}]
-    mos MSO pfet_01v8_lvt 4 2 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 2}]
+    mos MSO pfet_01v8_lvt 4 2 1 [expr {$x + $bw / 2.0}] $yl
     set xe [expr {$x + $bw}]
     foreach dev {MSX MSO} drain {sx LO} g {sa sb} {
-        rise $dev 0 b P0:VDD
+        rise $dev 0 t P1:VDD
         rise $dev 1 t c3:$drain
         gate $dev t 0 0 c3:$g
     }
-    for {set k 0} {$k <= 16} {incr k 2} {rise MSL $k b P0:VDD}
+    for {set k 0} {$k <= 16} {incr k 2} {rise MSL $k t P1:VDD}
     foreach {f1 f2 g} {0 3 sa 4 11 sb 12 15 sa} {
         on $g {set yg [gbar MSL t $f1 $f2]}
+        set kr [expr {$f1 + 1 + 2 * (($f2 - $f1) / 4)}]
         for {set k [expr {$f1 + 1}]} {$k <= $f2} {incr k 2} {
-            rise MSL $k t c3:$g
+            if {$k == $kr} {
+                rise MSL $k t c3:$g
+            } else {
+                on $g {wire m2 [col MSL $k] [cvia MSL $k t] [col MSL $k] $yg}
+            }
             tie $g [col MSL $k] $yg
         }
     }
 
-    # 40/2 sources on PBG under their PBC cascodes, four fingers of wf each
+    # 40/2 sources on PBG under their PBC cascodes, four fingers of wf each, the cascode's
+    # drains joined at the top and rising once
     # fp_replica is the replica loop's node most sensitive to wiring, so MRF ends the row
     # next to RFOLD, with MB1's copy and the stage's pair under them in the nfet tier.
-    set wf 10.0
     set x [expr {$xe + 2.0}]
     foreach {sink casc drain mid} {MPB MPBC PBG pb1 MOP MOPC XP op1 MFP MFPC FP fp1 MRF MRFC fp_replica rf1} {
         set bw [width 4 2]
         mos $sink pfet_01v8_lvt $wf 2 4 [expr {$x + $bw / 2.0}] [expr {$ydb + $wf / 2.0}]
         mos $casc pfet_01v8_lvt $wf 2 4 [expr {$x + $bw / 2.0}] [expr {$ydb + 1.5 * $wf + 1.6}]
-        foreach k {0 2 4} {
-            rise $sink $k b P0:VDD
-            rise $casc $k t c3:$drain
+        foreach k {0 2 4} {rise $sink $k b P0:VDD}
+        on $drain {
+            set ye [expr {[cvia $casc 0 t] - 0.5}]
+            cvia $casc 4 t
+            wire m2 [col $casc 0] $ye [col $casc 4] $ye
         }
+        rise $casc 2 t c3:$drain
         foreach k {1 3} {link $mid $sink $k t $casc $k b}
         on $mid {wire m2 [col $sink 1] [expr {$ydb + $wf + 0.9}] [col $sink 3] [expr {$ydb + $wf + 0.9}]}
         set x [expr {$x + $bw + 1.0}]
@@ -802,7 +814,7 @@ proc half_p {} {
     set y [pair_p $xa [expr {$y + 0.75}]]
     set y [channel c2 [expr {$y + 0.75}] {LG DP dp_replica}]
     set y [tier_p_half_p [expr {$G(margin) + 2.0}] [expr {$y + 0.75}]]
-    set y [channel c3 [expr {$y + 0.75}] {XP PBG VBP VBPC VSS FP fp_replica VBNL VGB sx VREF PBC sa sb LO gb2 vr2 DP dp_replica VBN VBNC}]
+    set y [channel c3 [expr {$y + 0.75}] {fp_replica XP PBG VBP VBPC VSS FP VBNL VGB sx VREF PBC sa sb LO gb2 vr2 DP dp_replica VBN VBNC}]
     set y [tier_n_half_p [expr {$G(margin) + 2.0}] [expr {$y + 0.75}]]
 
     # VSS rail over the top strip, joined to it along its length
