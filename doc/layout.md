@@ -12,14 +12,16 @@ The cells are built in horizontal bands. In half_p, from the bottom edge up:
 - Channel 1: tracks for GP, XP and OUT.
 - The follower pair: MB2 and its replica LS_P, each 2400/0.35 as 96 fingers of 25 um, in one n-well on OUT with an n-tap strip below and above. They are nine blocks in a one-dimensional common centroid, B AA BB AA BB AA BB AA B, where each letter is 12 fingers, A is MB2 and B is LS_P. Every block has the same orientation, and the row ends in two dummy fingers at each side with gate, source and drain on OUT. Sources go down into channel 1 (MB2's to XP, LS_P's to OUT), drains go up into channel 2, and the LG gate bars cover both rows of gate contacts.
 - Channel 2: tracks for LG, DP and dp_replica.
-- The pfet tier, in one n-well on VDD. On the left are the four 40/2 sources on PBG under their 40/2 cascodes on PBC (MPB, MOP, MFP and MRF, so that FP's unit sits next to its copy), each four fingers of 10 um. Next are the three 4/1 units on VBP under their VBPC cascodes (MLDP, MGB, MVR), then the second stage's loads: MSX, the sixteen 4/2 diodes in one row in the order sa, sb, sa by 4, 8 and 4 fingers, and MSO. The four resistors stand in the substrate to the right of the well, with both ends at the top: RFOLD in 12 segments, RPB in 4, RGB and RVR in 2 each.
-- Channel 3: 21 tracks for the bias and loop nets.
-- The nfet tier, between p-tap strips. The fold's two sinks (MDP1, MDP2), their copies (MRD1, MRD2) and the VBNL diode (MLD) are one diffusion of ten 16/4 fingers whose drains read DP, dp_replica, VBNL, dp_replica, DP from left to right, so the copies and the sinks share one centroid. MB1 stands beside its copy MRB1, followed by MB1R and MVD, the second stage's pair on a shared source with MST above it, MSXD and MSN on a shared source, and MPBNC under MPBN.
+- The pfet tier, in one n-well on VDD. On the left are the three 4/1 units on VBP under their VBPC cascodes (MLDP, MGB, MVR). Next come the second stage's loads along the top of the tier, with their sources on the upper n-tap strip: MSX, the sixteen 4/2 diodes in one row in the order sa, sb, sa by 4, 8 and 4 fingers, and MSO. Then the four 40/2 sources on PBG stand under their 40/2 cascodes on PBC (MPB, MOP, MFP and MRF, so that FP's unit sits next to its copy), each four fingers of 10 um. The four resistors stand in the substrate to the right of the well with both ends at the top, RFOLD (12 segments) first beside MRF, then RPB (4), RGB and RVR (2 each).
+- Channel 3: 21 tracks for the bias and loop nets, fp_replica lowest.
+- The nfet tier, between p-tap strips. The fold's two sinks (MDP1, MDP2), their copies (MRD1, MRD2) and the VBNL diode (MLD) are one diffusion of ten 16/4 fingers whose drains read DP, dp_replica, VBNL, dp_replica, DP from left to right, so the copies and the sinks share one centroid. To its right are MSXD and MSN on a shared source, MPBNC under MPBN and MVD. Under MRF and RFOLD stand MB1R, MB1 beside its copy MRB1, and the second stage's pair on a shared source with MST above it.
 - VSS in met3 along the top edge, over the upper p-tap strip and joined to it every 10 um.
 
 The three caps (cap_mim_m3_1) lie over the pair and the tiers: XCLG (50 x 50 um) and XCM (30 x 30 um) in a column on the left and Cc (XCCP, 78 x 78 um) on the right. None of them covers the output mirror, because the 8 mA straps there use met3 and met4 and the MIM's bottom plate is met3. Under the caps the wiring is met1 tracks and met2 risers, and met3 and met4 carry only the caps' own plate connections. XCLG's bottom plate reaches the mirror's OUT strap through a met3 strip, Cc's bottom plate reaches the VDD rail beside the mirror, and a met4 strip joins XCM's bottom plate contact to Cc's top plate (both FP). LG, XP and FP reach their spines through met4 and met3 tabs.
 
 A net with pieces in more than one channel is joined by a vertical met2 spine in the 12 um margin at the left edge, and the VDD and VSS spines also land on their rails. The sense tap is the mirror's OUT drain column next to M11: it rises straight into channel 1's OUT track, which feeds LS_P's sources and the pair's well, so no load current flows in it. M11's drain columns are joined above the row and rise into the XP track in the same way.
+
+The replica loop's phase margin is sensitive to wiring on its inner nodes, and the drawing is arranged for it. fp_replica sits at 200 kohm and costs about a quarter of a degree per fF at ss_cold, so MRF, RFOLD, MRB1 and MSB are placed within 15 um of each other and fp_replica takes the lowest track of channel 3. The second stage's loads sit at the top of their tier and rise once per diode group, and in the follower pair each source column carries met1 only over its lowest 8 % and each drain column only over its highest 8 %. Full met1 columns there put 0.32 pF between dp_replica and OUT and 0.28 pF between DP and XP, against 0.14 pF and 0.11 pF now. The note on the replica loop's wiring gives the measurements.
 
 The drawn finger widths are not the schematic's (25 um in the pair against 60 um units, 10 um fingers for the 40/2 devices, 16 um for the 32/4 sinks). The match adds parallel fingers up, and the extracted netlists carry the drawn junctions.
 
@@ -52,7 +54,7 @@ Design review R8 keeps every 8 mA path below 0.3 ohm from finger to pin, because
 | half_p | OUT | 0.055 | 0.103 |
 | half_p | VDD | 0.051 | 0.097 |
 
-Figures for half_p from `python3 scripts/strap_budget.py --dir build/layout half_p` on the drawing that first passed the match with the replica loop. Most of it is the mcon, via1 and via2 cuts and the met2 strips of the 30 output drain columns.
+Figures for half_p from `python3 scripts/strap_budget.py --dir build/layout half_p` on the drawing of this text. Most of it is the mcon, via1 and via2 cuts and the met2 strips of the 30 output drain columns.
 
 ## Checks
 
@@ -65,9 +67,21 @@ The script runs Magic's full DRC itself after writing the GDS and fails on an er
 | Magic DRC errors (script) | | 0 |
 | DRC (KLayout and Magic) | | no violation |
 | LVS | | 146 devices and 12 ports match |
-| wiring capacitance (fF) | | 3981 |
+| wiring capacitance (fF) | | 3519 |
 
-Figures for half_p from `make build/layout/half_p.gds` and `signoff run signoff/core.toml --only drc,lvs,pex` on the same drawing. Most of the wiring capacitance sits inside the follower pair, between the met1 of neighbouring source and drain columns: 278 fF from DP to XP, 316 fF from dp_replica to OUT and 371 fF from LG to OUT.
+Figures for half_p from `make build/layout/half_p.gds` and `signoff run signoff/core.toml --only drc,lvs,pex` on the drawing of this text. The largest wiring capacitances lie between the nets of the caps' plates, FP to VDD (533 fF) and LG to OUT (352 fF), where they add to Cc and XCLG. Inside the pair, 144 fF are left between dp_replica and OUT and 114 fF between DP and XP, in the local interconnect of neighbouring source and drain columns.
+
+The loop bench with half_p extracted and the other blocks as schematics gives these margins (the worst over the 21 points):
+
+| corner | P mirror loop (deg) | P replica loop (deg) |
+| --- | --- | --- |
+| tt | 66.11 | 59.20 |
+| ss_cold | 67.53 | 52.84 |
+| ss_hot | 66.09 | 62.92 |
+| ff_cold | 65.80 | 56.53 |
+| ff_hot | 64.27 | 64.97 |
+
+On the schematic the replica loop keeps 64.2 deg at ss_cold and 72.0 deg at ff_hot, so the drawing costs it 7 to 11 deg. Most of that is the wiring on fp_replica (24.7 fF, of which about 8 fF is to Cc's bottom plate above it), dp_replica and the second stage's nodes.
 
 ## Changing a device size
 
