@@ -639,10 +639,10 @@ proc tier_p_half_p {x0 ys} {
     tie VBPC [finger MLDC 0] $yg
     drop c3:VBPC [finger MLDC 0] $yg
 
-    # second stage load: MSX, the two diodes in an A A B B B B A A order of 4/2
-    # fingers (A on sa, B on sb), MSO
-    # They sit at the top of the tier with their sources on the top strip, and each diode
-    # group's drains meet on its gate bar, so sa and sb rise into channel 3 once per group.
+    # second stage load: MSX, the diodes in an A A B B B B A A order of 4/2 fingers
+    # (A on sa, B on sb), MSO
+    # The loads sit at the top of the tier with their sources on the top strip, and each
+    # diode group's drains meet on its gate bar, so sa and sb rise into channel 3 once a group.
     set x [expr {$xe + 2.0}]
     set yl [expr {$ydb + 2 * $wf + 1.6 - 2.0}]
     set bw [width 1 2]
@@ -672,10 +672,10 @@ proc tier_p_half_p {x0 ys} {
         }
     }
 
-    # 40/2 sources on PBG under their PBC cascodes, four fingers of wf each, the cascode's
-    # drains joined at the top and rising once
+    # 40/2 sources on PBG under their PBC cascodes, four fingers of wf each
     # fp_replica is the replica loop's node most sensitive to wiring, so MRF ends the row
-    # next to RFOLD, with MB1's copy and the stage's pair under them in the nfet tier.
+    # next to RFOLD, with MB1's copy and the stage's pair under them in the nfet tier. Each
+    # cascode's drains are joined at its top and rise once.
     set x [expr {$xe + 2.0}]
     foreach {sink casc drain mid} {MPB MPBC PBG pb1 MOP MOPC XP op1 MFP MFPC FP fp1 MRF MRFC fp_replica rf1} {
         set bw [width 4 2]

@@ -15,7 +15,7 @@ The cells are built in horizontal bands. In half_p, from the bottom edge up:
 - The pfet tier, in one n-well on VDD. On the left are the three 4/1 units on VBP under their VBPC cascodes (MLDP, MGB, MVR). Next come the second stage's loads along the top of the tier, with their sources on the upper n-tap strip: MSX, the sixteen 4/2 diodes in one row in the order sa, sb, sa by 4, 8 and 4 fingers, and MSO. Then the four 40/2 sources on PBG stand under their 40/2 cascodes on PBC (MPB, MOP, MFP and MRF, so that FP's unit sits next to its copy), each four fingers of 10 um. The four resistors stand in the substrate to the right of the well with both ends at the top, RFOLD (12 segments) first beside MRF, then RPB (4), RGB and RVR (2 each).
 - Channel 3: 21 tracks for the bias and loop nets, fp_replica lowest.
 - The nfet tier, between p-tap strips. The fold's two sinks (MDP1, MDP2), their copies (MRD1, MRD2) and the VBNL diode (MLD) are one diffusion of ten 16/4 fingers whose drains read DP, dp_replica, VBNL, dp_replica, DP from left to right, so the copies and the sinks share one centroid. To its right are MSXD and MSN on a shared source, MPBNC under MPBN and MVD. Under MRF and RFOLD stand MB1R, MB1 beside its copy MRB1, and the second stage's pair on a shared source with MST above it.
-- VSS in met3 along the top edge, over the upper p-tap strip and joined to it every 10 um.
+- VSS in met3 along the top edge, over the upper p-tap strip and joined to it about every 10 um.
 
 The three caps (cap_mim_m3_1) lie over the pair and the tiers: XCLG (50 x 50 um) and XCM (30 x 30 um) in a column on the left and Cc (XCCP, 78 x 78 um) on the right. None of them covers the output mirror, because the 8 mA straps there use met3 and met4 and the MIM's bottom plate is met3. Under the caps the wiring is met1 tracks and met2 risers, and met3 and met4 carry only the caps' own plate connections. XCLG's bottom plate reaches the mirror's OUT strap through a met3 strip, Cc's bottom plate reaches the VDD rail beside the mirror, and a met4 strip joins XCM's bottom plate contact to Cc's top plate (both FP). LG, XP and FP reach their spines through met4 and met3 tabs.
 
@@ -27,7 +27,7 @@ The drawn finger widths are not the schematic's (25 um in the pair against 60 um
 
 ## Ports
 
-The signal ports are met1 labels at the left edge, on the first track of each net. The mirror gate and the level shift's output come out twice (GP and FP, LO and LG), and the level above joins them.
+The signal ports are met1 labels at the left edge, on the first track of each net. The mirror gate comes out as GP and FP, and the level shift's output and the follower's gate as LO and LG. The level above joins each pair.
 
 | port | layer | place in half_p | place in half_n |
 | --- | --- | --- | --- |
