@@ -675,12 +675,14 @@ proc tier_p_half_p {x0 ys} {
     # 40/2 sources on PBG under their PBC cascodes, four fingers of wf each
     # fp_replica is the replica loop's node most sensitive to wiring, so MRF ends the row
     # next to RFOLD, with MB1's copy and the stage's pair under them in the nfet tier. Each
-    # cascode's drains are joined at its top and rise once.
+    # cascode's drains are joined at its top and rise once, and its columns carry met1
+    # only at the end they are wired from.
     set x [expr {$xe + 2.0}]
     foreach {sink casc drain mid} {MPB MPBC PBG pb1 MOP MOPC XP op1 MFP MFPC FP fp1 MRF MRFC fp_replica rf1} {
         set bw [width 4 2]
         mos $sink pfet_01v8_lvt $wf 2 4 [expr {$x + $bw / 2.0}] [expr {$ydb + $wf / 2.0}]
-        mos $casc pfet_01v8_lvt $wf 2 4 [expr {$x + $bw / 2.0}] [expr {$ydb + 1.5 * $wf + 1.6}]
+        mos $casc pfet_01v8_lvt $wf 2 4 [expr {$x + $bw / 2.0}] [expr {$ydb + 1.5 * $wf + 1.6}] \
+            viasrc +15 viadrn -15
         foreach k {0 2 4} {rise $sink $k b P0:VDD}
         on $drain {
             set ye [expr {[cvia $casc 0 t] - 0.5}]
