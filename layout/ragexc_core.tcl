@@ -527,8 +527,8 @@ proc mirror_taps {} {
 # common centroid (B AA BB AA BB AA BB AA B, B being LS_P), two dummies at each end.
 # Sources go down into channel 1, drains up into channel 2, LG between the blocks.
 # Source columns carry met1 only over their lowest metal percent and drain columns only
-# over their highest: full columns put 0.3 pF between each drain and its source, which
-# cost the replica loop about 5 deg.
+# over their highest. Full columns put 0.32 pF between LS_P's drains and sources, which
+# took 1.3 deg of the replica loop's margin at ss_cold.
 proc pair_p {xc ys} {
     global D G
     set w 25.0
