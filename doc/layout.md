@@ -21,7 +21,7 @@ The three caps (cap_mim_m3_1) lie over the pair and the tiers: XCLG (50 x 50 um)
 
 A net with pieces in more than one channel is joined by a vertical met2 spine in the 12 um margin at the left edge, and the VDD and VSS spines also land on their rails. The sense tap is the mirror's OUT drain column next to M11: it rises straight into channel 1's OUT track, which feeds LS_P's sources and the pair's well, so no load current flows in it. M11's drain columns are joined above the row and rise into the XP track in the same way.
 
-The replica loop's phase margin is sensitive to wiring on its inner nodes, and the drawing is arranged for it. fp_replica sits at 200 kohm and costs about a quarter of a degree per fF at ss_cold, so MRF, RFOLD, MRB1 and MSB are placed within 15 um of each other and fp_replica takes the lowest track of channel 3. The second stage's loads sit at the top of their tier and rise once per diode group, and in the follower pair each source column carries met1 only over its lowest 8 % and each drain column only over its highest 8 %. Full met1 columns there put 0.32 pF between dp_replica and OUT and 0.28 pF between DP and XP, against 0.14 pF and 0.11 pF now. The note on the replica loop's wiring gives the measurements.
+The replica loop's phase margin is sensitive to wiring on its inner nodes, and the drawing is arranged for it. fp_replica sits at 200 kohm and costs about a quarter of a degree per fF at ss_cold, so MRF, RFOLD, MRB1 and MSB are placed within 15 um of each other and fp_replica takes the lowest track of channel 3. The cascodes of the 40/2 devices carry met1 only at the ends of their columns that are wired. The second stage's loads sit at the top of their tier and rise once per diode group, and in the follower pair each source column carries met1 only over its lowest 8 % and each drain column only over its highest 8 %. Full met1 columns there put 0.32 pF between dp_replica and OUT and 0.28 pF between DP and XP, against 0.14 pF and 0.11 pF now. The note on the replica loop's wiring gives the measurements.
 
 The drawn finger widths are not the schematic's (25 um in the pair against 60 um units, 10 um fingers for the 40/2 devices, 16 um for the 32/4 sinks). The match adds parallel fingers up, and the extracted netlists carry the drawn junctions.
 
@@ -67,21 +67,21 @@ The script runs Magic's full DRC itself after writing the GDS and fails on an er
 | Magic DRC errors (script) | | 0 |
 | DRC (KLayout and Magic) | | no violation |
 | LVS | | 146 devices and 12 ports match |
-| wiring capacitance (fF) | | 3519 |
+| wiring capacitance (fF) | | 3499 |
 
-Figures for half_p from `make build/layout/half_p.gds` and `signoff run signoff/core.toml --only drc,lvs,pex` on the drawing of this text. The largest wiring capacitances lie between the nets of the caps' plates, FP to VDD (533 fF) and LG to OUT (352 fF), where they add to Cc and XCLG. Inside the pair, 144 fF are left between dp_replica and OUT and 114 fF between DP and XP, in the local interconnect of neighbouring source and drain columns.
+Figures for half_p from `make build/layout/half_p.gds` and `signoff run signoff/core.toml --only drc,lvs,pex` on the drawing of this text. The largest wiring capacitances lie between the nets of the caps' plates, FP to VDD (532 fF) and LG to OUT (352 fF), where they add to Cc and XCLG. Inside the pair, 144 fF are left between dp_replica and OUT and 114 fF between DP and XP, in the local interconnect of neighbouring source and drain columns.
 
 The loop bench with half_p extracted and the other blocks as schematics gives these margins (the worst over the 21 points):
 
 | corner | P mirror loop (deg) | P replica loop (deg) |
 | --- | --- | --- |
-| tt | 66.11 | 59.20 |
-| ss_cold | 67.53 | 52.84 |
-| ss_hot | 66.09 | 62.92 |
-| ff_cold | 65.80 | 56.53 |
-| ff_hot | 64.27 | 64.97 |
+| tt | 66.15 | 59.70 |
+| ss_cold | 67.56 | 53.41 |
+| ss_hot | 66.13 | 63.37 |
+| ff_cold | 65.84 | 57.07 |
+| ff_hot | 64.31 | 65.36 |
 
-On the schematic the replica loop keeps 64.2 deg at ss_cold and 72.0 deg at ff_hot, so the drawing costs it 7 to 11 deg. Most of that is the wiring on fp_replica (24.7 fF, of which about 8 fF is to Cc's bottom plate above it), dp_replica and the second stage's nodes.
+On the schematic the replica loop keeps 64.2 deg at ss_cold and 72.0 deg at ff_hot, so the drawing costs it 7 to 11 deg. Most of that is the wiring on fp_replica (21.1 fF, part of it to Cc's bottom plate above), dp_replica and the second stage's nodes.
 
 ## Changing a device size
 
