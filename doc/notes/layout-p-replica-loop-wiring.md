@@ -10,7 +10,6 @@ We ran the bench's +7 mA point at ss_cold in a scratch copy with the extracted c
 - MRF ends the row of 40/2 devices next to RFOLD, and MB1R, MB1, MRB1 and the stage's pair stand under them in the nfet tier. fp_replica takes channel 3's lowest track, and the cascodes' drains are joined at their top and rise once.
 - The pair's source columns carry met1 only over their lowest 8 % and the drains only over their highest 8 % (generator parameters viasrc and viadrn). The dummies' end columns run in met2 up to the top strip, because the middle dummy columns would otherwise reach OUT only through the well, which the match refuses.
 - The second stage's loads sit at the top of the pfet tier with their sources on the upper strip, and each diode group's drains meet on its gate bar and rise once.
-
 - The 40/2 cascodes' columns carry met1 only at the end that is wired (the drains at the top, the middle nodes at the bottom).
 
 fp_replica went from 31.4 to 21.1 fF, dp_replica from 470 to 284 fF, sa and sb from about 55 to 41 and 36 fF. The replica loop then read 53.41 deg at ss_cold, 59.70 at tt, 63.37 at ss_hot, 57.07 at ff_cold and 65.36 deg at ff_hot (loop bench, half_p extracted). Much of what is left on fp_replica is to Cc's bottom plate, which covers the whole right part of the cell: before the last step a drawing without Cc gave 16.8 fF against 24.7 fF with it.
