@@ -128,10 +128,11 @@ proc center {name x y} {
         $name,x1 $x1 $name,y1 $y1 $name,x2 $x2 $name,y2 $y2]
 }
 
-# transistor of nf fingers, each w wide, centred on (x, y)
-proc mos {name type w l nf x y} {
+# transistor of nf fingers, each w wide, centred on (x, y); further generator
+# parameters may follow
+proc mos {name type w l nf x y args} {
     global D
-    gen $name $type w $w l $l nf $nf guard 0
+    gen $name $type w $w l $l nf $nf guard 0 {*}$args
     center $name $x $y
     array set D [list $name,type $type $name,w $w $name,l $l $name,nf $nf]
 }
@@ -230,12 +231,30 @@ proc channel {ch y names} {
     return [expr {$y - 0.7}]
 }
 
+# A riser to a track or strip that is not placed yet is kept and drawn by risers.
 proc drop {key x y} {
-    on [netof $key] {
-        wire m2 $x $y $x $::T($key)
-        vpt 1 $x $::T($key)
+    if {[info exists ::T($key)]} {
+        on [netof $key] {
+            wire m2 $x $y $x $::T($key)
+            vpt 1 $x $::T($key)
+        }
+    } else {
+        lappend ::LATER [list $key $x $y]
     }
     lappend ::TX($key) $x
+}
+
+proc risers {} {
+    set later $::LATER
+    set ::LATER {}
+    foreach r $later {
+        lassign $r key x y
+        if {![info exists ::T($key)]} {error "no track or strip $key"}
+        on [netof $key] {
+            wire m2 $x $y $x $::T($key)
+            vpt 1 $x $::T($key)
+        }
+    }
 }
 
 # column k of a device to a track or strip, from its top (t) or bottom (b) end
@@ -277,6 +296,7 @@ proc strip {kind key x1 x2 y} {
 # SIDE(net) says so. Power spines also drop onto their met3 rail.
 proc spines {} {
     global T TX STRIP SPX SIDE G PT
+    risers
     set pieces {}
     foreach key [array names T] {
         if {[info exists TX($key)] || [info exists STRIP($key)]} {
@@ -326,8 +346,8 @@ proc tracks {} {
         }
         if {[info exists STRIP($key)]} {
             lassign $STRIP($key) s1 s2
-            if {$x1 < $s1} {on $name {wire m1 $x1 $T($key) $s1 $T($key) 0.32}}
-            if {$x2 > $s2} {on $name {wire m1 $s2 $T($key) $x2 $T($key) 0.32}}
+            if {$x1 < $s1} {on $name {wire m1 $x1 $T($key) [expr {$s1 + 0.5}] $T($key) 0.29}}
+            if {$x2 > $s2} {on $name {wire m1 [expr {$s2 - 0.5}] $T($key) $x2 $T($key) 0.29}}
         } else {
             on $name {wire m1 $x1 $T($key) $x2 $T($key) 0.32}
         }
@@ -917,10 +937,14 @@ proc cap_tabs_n {} {
 # MB2 and its replica LS_P in one n-well on OUT, 25 um fingers in a one-dimensional
 # common centroid (B AA BB AA BB AA BB AA B, B being LS_P), two dummies at each end.
 # Sources go down into channel 1, drains up into channel 2, LG between the blocks.
+# Source columns carry met1 only over their lowest metal percent and drain columns only
+# over their highest. Full columns put 0.32 pF between LS_P's drains and sources, which
+# took 1.3 deg of the replica loop's margin at ss_cold.
 proc pair_p {xc ys} {
     global D G
     set w 25.0
     set l 0.35
+    set metal 8
     set seq {LSP 12 MB2 24 LSP 24 MB2 24 LSP 24 MB2 24 LSP 24 MB2 24 LSP 12}
     set nets {MB2 {XP DP} LSP {OUT dp_replica}}
     set yc [expr {$ys + 0.99 + $w / 2.0}]
@@ -937,13 +961,19 @@ proc pair_p {xc ys} {
         set nd [expr {$nf + $lead + ($i == $n - 1 ? 2 : 0)}]
         set name ${dev}_$i
         set bw [width $nd $l]
-        mos $name pfet_01v8_lvt $w $l $nd [expr {$x + $bw / 2.0}] $yc
+        mos $name pfet_01v8_lvt $w $l $nd [expr {$x + $bw / 2.0}] $yc viasrc -$metal viadrn +$metal
         lassign [dict get $nets $dev] src drn
         for {set k 0} {$k <= $nd} {incr k} {
-            if {$k < $lead || $k > $lead + $nf || ($k - $lead) % 2 == 0} {
-                set s [expr {$k < $lead || $k > $lead + $nf ? "OUT" : $src}]
+            set dummy [expr {$k < $lead || $k > $lead + $nf}]
+            if {$k % 2 == 0} {
+                set s [expr {$dummy ? "OUT" : $src}]
                 rise $name $k b c1:$s
                 if {$s eq "OUT"} {tie OUT [col $name $k] $ys}
+            } elseif {$dummy} {
+                on OUT {
+                    wire m2 [col $name $k] [cvia $name $k t] [col $name $k] $yt
+                    vpt 1 [col $name $k] $yt
+                }
             } else {
                 rise $name $k t c2:$drn
             }
@@ -970,7 +1000,8 @@ proc pair_p {xc ys} {
         drop c2:LG $xg $ygt
     }
 
-    # dummies: gates tied to the end columns, which reach the top strip as well
+    # dummies: gates tied to the end columns, which run in met2 up to the top strip, so
+    # that the middle columns of the dummies reach OUT through metal and not the well
     foreach {dev f k} [list $first 0 0 $last [expr {$nl - 2}] $nl] {
         set xk [col $dev $k]
         set xa [expr {$k == 0 ? $xk - 0.2 : [finger $dev $f] - $l / 2.0 + 0.02}]
@@ -978,7 +1009,7 @@ proc pair_p {xc ys} {
         on OUT {
             tie OUT $xk [gbar $dev b $f [expr {$f + 1}] $xa $xb]
             gbar $dev t $f [expr {$f + 1}] $xa $xb
-            wire m2 $xk [cvia $dev $k t] $xk $yt
+            wire m2 $xk [expr {$D($dev,y) - $w / 2.0}] $xk $yt
             vpt 1 $xk $yt
         }
     }
@@ -998,30 +1029,10 @@ proc pair_p {xc ys} {
 proc tier_p_half_p {x0 ys} {
     global D G
     set ydb [expr {$ys + 0.99}]
-
-    # 40/2 sources on PBG under their PBC cascodes
-    set x $x0
-    foreach {sink casc drain mid} {MPB MPBC PBG pb1 MOP MOPC XP op1 MFP MFPC FP fp1 MRF MRFC fp_replica rf1} {
-        set bw [width 4 2]
-        mos $sink pfet_01v8_lvt 10 2 4 [expr {$x + $bw / 2.0}] [expr {$ydb + 5}]
-        mos $casc pfet_01v8_lvt 10 2 4 [expr {$x + $bw / 2.0}] [expr {$ydb + 16.6}]
-        foreach k {0 2 4} {
-            rise $sink $k b P0:VDD
-            rise $casc $k t c3:$drain
-        }
-        foreach k {1 3} {link $mid $sink $k t $casc $k b}
-        set x [expr {$x + $bw + 1.0}]
-    }
-    set xe [expr {$x - 1.0}]
-    on PBG {set yg [gbar MPB t 0 0 "" [expr {$xe + 0.6}]]}
-    tie PBG [expr {$xe + 0.45}] $yg
-    drop c3:PBG [expr {$xe + 0.45}] $yg
-    on PBC {set yg [gbar MPBC t 0 0 "" [expr {[finger MRFC 3] + 0.98}]]}
-    tie PBC [finger MPBC 0] $yg
-    drop c3:PBC [finger MPBC 0] $yg
+    set wf 10.0
 
     # 4/1 units on VBP under their VBPC cascodes
-    set x [expr {$xe + 1.6}]
+    set x $x0
     foreach {sink casc drain mid} {MLDP MLDC VBNL ld1 MGB MGBC VGB gb1 MVR MVRC VREF vr1} {
         set bw [width 1 1]
         mos $sink pfet_01v8_lvt 4 1 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 2}]
@@ -1039,32 +1050,70 @@ proc tier_p_half_p {x0 ys} {
     tie VBPC [finger MLDC 0] $yg
     drop c3:VBPC [finger MLDC 0] $yg
 
-    # second stage load: MSX, the two diodes in an A A B B B B A A order of 4/2
-    # fingers (A on sa, B on sb), MSO
+    # second stage load: MSX, the diodes in an A A B B B B A A order of 4/2 fingers
+    # (A on sa, B on sb), MSO
+    # The loads sit at the top of the tier with their sources on the top strip, and each
+    # diode group's drains meet on its gate bar, so sa and sb rise into channel 3 once a group.
     set x [expr {$xe + 2.0}]
+    set yl [expr {$ydb + 2 * $wf + 1.6 - 2.0}]
     set bw [width 1 2]
-    mos MSX pfet_01v8_lvt 4 2 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 2}]
+    mos MSX pfet_01v8_lvt 4 2 1 [expr {$x + $bw / 2.0}] $yl
     set x [expr {$x + $bw + 1.2}]
     set bl [width 16 2]
-    mos MSL pfet_01v8_lvt 4 2 16 [expr {$x + $bl / 2.0}] [expr {$ydb + 2}]
+    mos MSL pfet_01v8_lvt 4 2 16 [expr {$x + $bl / 2.0}] $yl
     set x [expr {$x + $bl + 1.2}]
-    mos MSO pfet_01v8_lvt 4 2 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 2}]
+    mos MSO pfet_01v8_lvt 4 2 1 [expr {$x + $bw / 2.0}] $yl
     set xe [expr {$x + $bw}]
     foreach dev {MSX MSO} drain {sx LO} g {sa sb} {
-        rise $dev 0 b P0:VDD
+        rise $dev 0 t P1:VDD
         rise $dev 1 t c3:$drain
         gate $dev t 0 0 c3:$g
     }
-    for {set k 0} {$k <= 16} {incr k 2} {rise MSL $k b P0:VDD}
+    for {set k 0} {$k <= 16} {incr k 2} {rise MSL $k t P1:VDD}
     foreach {f1 f2 g} {0 3 sa 4 11 sb 12 15 sa} {
         on $g {set yg [gbar MSL t $f1 $f2]}
+        set kr [expr {$f1 + 1 + 2 * (($f2 - $f1) / 4)}]
         for {set k [expr {$f1 + 1}]} {$k <= $f2} {incr k 2} {
-            rise MSL $k t c3:$g
+            if {$k == $kr} {
+                rise MSL $k t c3:$g
+            } else {
+                on $g {wire m2 [col MSL $k] [cvia MSL $k t] [col MSL $k] $yg}
+            }
             tie $g [col MSL $k] $yg
         }
     }
 
-    set yt [expr {$ydb + 21.6 + 0.99}]
+    # 40/2 sources on PBG under their PBC cascodes, four fingers of wf each
+    # fp_replica is the replica loop's node most sensitive to wiring, so MRF ends the row
+    # next to RFOLD, with MB1's copy and the stage's pair under them in the nfet tier. Each
+    # cascode's drains are joined at its top and rise once, and its columns carry met1
+    # only at the end they are wired from.
+    set x [expr {$xe + 2.0}]
+    foreach {sink casc drain mid} {MPB MPBC PBG pb1 MOP MOPC XP op1 MFP MFPC FP fp1 MRF MRFC fp_replica rf1} {
+        set bw [width 4 2]
+        mos $sink pfet_01v8_lvt $wf 2 4 [expr {$x + $bw / 2.0}] [expr {$ydb + $wf / 2.0}]
+        mos $casc pfet_01v8_lvt $wf 2 4 [expr {$x + $bw / 2.0}] [expr {$ydb + 1.5 * $wf + 1.6}] \
+            viasrc +15 viadrn -15
+        foreach k {0 2 4} {rise $sink $k b P0:VDD}
+        on $drain {
+            set ye [expr {[cvia $casc 0 t] - 0.5}]
+            cvia $casc 4 t
+            wire m2 [col $casc 0] $ye [col $casc 4] $ye
+        }
+        rise $casc 2 t c3:$drain
+        foreach k {1 3} {link $mid $sink $k t $casc $k b}
+        on $mid {wire m2 [col $sink 1] [expr {$ydb + $wf + 0.9}] [col $sink 3] [expr {$ydb + $wf + 0.9}]}
+        set x [expr {$x + $bw + 1.0}]
+    }
+    set xe [expr {$x - 1.0}]
+    on PBG {set yg [gbar MPB t 0 0 "" [expr {$xe + 0.6}]]}
+    tie PBG [expr {$xe + 0.45}] $yg
+    drop c3:PBG [expr {$xe + 0.45}] $yg
+    on PBC {set yg [gbar MPBC t 0 0 "" [expr {[finger MRFC 3] + 0.98}]]}
+    tie PBC [finger MPBC 0] $yg
+    drop c3:PBC [finger MPBC 0] $yg
+
+    set yt [expr {$ydb + 2 * $wf + 1.6 + 0.99}]
     strip n P0:VDD [expr {$x0 - 0.5}] [expr {$xe + 0.5}] $ys
     strip n P1:VDD [expr {$x0 - 0.5}] [expr {$xe + 0.5}] $yt
     rect nwell [expr {$x0 - 1.2}] [expr {$ys - 0.6}] [expr {$xe + 1.2}] [expr {$yt + 0.6}]
@@ -1088,49 +1137,21 @@ proc tier_n_half_p {x0 ys} {
     global D G
     set ydb [expr {$ys + 0.99}]
 
-    # fold sinks and VBNL's diode in one diffusion, drains DP dp_replica VBNL dp_replica DP
+    # fold sinks and VBNL's diode in one diffusion, drains DP dp_replica VBNL dp_replica DP,
+    # two fingers of wd each on a drain
+    set wd 16.0
     set bw [width 10 4]
-    mos MDF nfet_01v8 16 4 10 [expr {$x0 + $bw / 2.0}] [expr {$ydb + 8}]
+    mos MDF nfet_01v8 $wd 4 10 [expr {$x0 + $bw / 2.0}] [expr {$ydb + $wd / 2.0}]
     on VBNL {set yg [gbar MDF b 0 9]}
     foreach k {1 3 5 7 9} drain {DP dp_replica VBNL dp_replica DP} {rise MDF $k b c3:$drain}
     tie VBNL [col MDF 5] $yg
     for {set k 0} {$k <= 10} {incr k 2} {rise MDF $k t N1:VSS}
-    set x [expr {$x0 + $bw + 1.2}]
-
-    # MB1, its copy and MB1's gate diode on VGB; the reference diode on VREF
-    foreach dev {MB1 MRB1 MB1R MVD} src {DP dp_replica gb2 vr2} drain {FP fp_replica VGB VREF} {
-        set bw [width 1 1]
-        mos $dev nfet_01v8 8 1 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 4}]
-        rise $dev 0 b c3:$src
-        rise $dev 1 b c3:$drain
-        set x [expr {$x + $bw + 1.2}]
-    }
-    on VGB {set yg [gbar MB1 b 0 0 "" [expr {[col MB1R 1] + 0.2}]]}
-    tie VGB [col MB1R 1] $yg
-    on VREF {set yg [gbar MVD b 0 0 "" [expr {[col MVD 1] + 0.2}]]}
-    tie VREF [col MVD 1] $yg
-
-    # second stage pair on a common source, MST above it
-    set x [expr {$x + 0.6}]
-    set bw [width 2 1]
-    mos MSAB nfet_01v8_lvt 2 1 2 [expr {$x + $bw / 2.0}] [expr {$ydb + 1}]
-    mos MST nfet_01v8 2 1 1 [expr {[col MSAB 1] - 0.645}] [expr {$ydb + 4.6}]
-    rise MSAB 0 b c3:sa
-    rise MSAB 2 b c3:sb
-    gate MSAB b 0 0 c3:VREF
-    gate MSAB b 1 1 c3:fp_replica
-    link stail MSAB 1 t MST 1 b
-    rise MST 0 t N1:VSS
-    set xv [expr {$x + $bw + 0.5}]
-    on VBN {set yg [gbar MST b 0 0 "" [expr {$xv + 0.15}]]}
-    tie VBN $xv $yg
-    drop c3:VBN $xv $yg
-    set x [expr {$xv + 1.2}]
+    set x [expr {$x0 + $bw + 2.0}]
 
     # MSXD and MSN on a common source
     set bw [width 2 4]
     mos MSXN nfet_01v8 1 4 2 [expr {$x + $bw / 2.0}] [expr {$ydb + 0.5}]
-    on sx {set yg [gbar MSXN b 0 1]}
+    on sx {set yg [gbar MSXN b 0 1 [expr {[col MSXN 0] - 0.13}]]}
     rise MSXN 0 b c3:sx
     tie sx [col MSXN 0] $yg
     rise MSXN 2 b c3:LO
@@ -1149,10 +1170,47 @@ proc tier_n_half_p {x0 ys} {
     on VBN {set yg [gbar MPBN b 0 0 "" [expr {$xv + 0.15}]]}
     tie VBN $xv $yg
     drop c3:VBN $xv $yg
+    set x [expr {$xv + 1.2}]
+
+    # the reference diode on VREF
+    set bw [width 1 1]
+    mos MVD nfet_01v8 8 1 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 4}]
+    rise MVD 0 b c3:vr2
+    rise MVD 1 b c3:VREF
+    on VREF {set yg [gbar MVD b 0 0 "" [expr {[col MVD 1] + 0.2}]]}
+    tie VREF [col MVD 1] $yg
+    set x [expr {$x + $bw + 1.2}]
+
+    # MB1's gate diode, MB1 and its copy on VGB, under MRF
+    set x [expr {max($x, $D(MRF,x1) - 2.0)}]
+    foreach dev {MB1R MB1 MRB1} src {gb2 DP dp_replica} drain {VGB FP fp_replica} {
+        mos $dev nfet_01v8 8 1 1 [expr {$x + $bw / 2.0}] [expr {$ydb + 4}]
+        rise $dev 0 b c3:$src
+        rise $dev 1 b c3:$drain
+        set x [expr {$x + $bw + 1.2}]
+    }
+    on VGB {set yg [gbar MB1R b 0 0 "" [expr {[finger MRB1 0] + 0.48}]]}
+    tie VGB [col MB1R 1] $yg
+
+    # second stage pair on a common source, MST above it
+    set x [expr {$x + 0.6}]
+    set bw [width 2 1]
+    mos MSAB nfet_01v8_lvt 2 1 2 [expr {$x + $bw / 2.0}] [expr {$ydb + 1}]
+    mos MST nfet_01v8 2 1 1 [expr {[col MSAB 1] - 0.645}] [expr {$ydb + 4.6}]
+    rise MSAB 0 b c3:sa
+    rise MSAB 2 b c3:sb
+    gate MSAB b 0 0 c3:VREF
+    gate MSAB b 1 1 c3:fp_replica
+    link stail MSAB 1 t MST 1 b
+    rise MST 0 t N1:VSS
+    set xv [expr {$x + $bw + 0.5}]
+    on VBN {set yg [gbar MST b 0 0 "" [expr {$xv + 0.15}]]}
+    tie VBN $xv $yg
+    drop c3:VBN $xv $yg
     set xe [expr {$xv + 0.5}]
     set G(xn) $xe
 
-    set yt [expr {$ydb + 16 + 0.99}]
+    set yt [expr {$ydb + max($wd, 8.0) + 0.99}]
     strip p N0:VSS [expr {$x0 - 0.5}] [expr {$xe + 0.5}] $ys
     strip p N1:VSS [expr {$x0 - 0.5}] [expr {$xe + 0.5}] $yt
     return $yt
@@ -1169,7 +1227,7 @@ proc half_p {} {
     set y [pair_p $xa [expr {$y + 0.75}]]
     set y [channel c2 [expr {$y + 0.75}] {LG DP dp_replica}]
     set y [tier_p_half_p [expr {$G(margin) + 2.0}] [expr {$y + 0.75}]]
-    set y [channel c3 [expr {$y + 0.75}] {XP PBG VBP VBPC VSS FP fp_replica VBNL VGB VREF PBC sa sb sx LO gb2 vr2 DP dp_replica VBN VBNC}]
+    set y [channel c3 [expr {$y + 0.75}] {fp_replica XP PBG VBP VBPC VSS FP VBNL VGB sx VREF PBC sa sb LO gb2 vr2 DP dp_replica VBN VBNC}]
     set y [tier_n_half_p [expr {$G(margin) + 2.0}] [expr {$y + 0.75}]]
 
     # VSS rail over the top strip, joined to it along its length
@@ -1178,7 +1236,11 @@ proc half_p {} {
     set G(height) [expr {$y + 1.5}]
     on VSS {
         rect m3 0 [expr {$y - 1.5}] $G(width) $G(height)
-        for {set x [expr {$G(margin) + 2.0}]} {$x < $G(xn)} {set x [expr {$x + 10.0}]} {vstack $x $y 1 3}
+        for {set x [expr {$G(margin) + 2.0}]} {$x < $G(xn)} {set x [expr {$x + 10.0}]} {
+            set clear 1
+            foreach xr $::TX(N1:VSS) {if {abs($xr - $x) < 0.8} {set clear 0}}
+            if {$clear} {vstack $x $y 1 3}
+        }
     }
     label_port VSS m3 0 [expr {$G(height) - 0.5}] 0.5 $G(height)
     on VDD {rect m3 0 0 $G(width) 3.0}
@@ -1204,7 +1266,7 @@ proc caps_p {} {
     if {$D(XCCP,x2) > $G(width) - 0.5 || $D(XCM,y2) > $G(yrail) - 1.5 - 1.34} {error "the caps do not fit"}
 
     # bottom plates: XCLG onto the mirror's OUT strap, XCCP down to the VDD rail beyond
-    # the mirror, XCM's met4 strip across the gap into XCCP's top plate (both FP)
+    # the mirror, and a met4 strip from XCM's bottom plate contact into XCCP's top plate (both FP)
     on OUT {rect m3 [expr {$G(ax1) + 2.0}] [expr {$G(ytop) - 0.5}] [expr {$G(ax1) + 20.0}] [expr {$D(XCLG,y1) + 1.0}]}
     on VDD {rect m3 [expr {$G(ax2) + 1.5}] 2.0 $D(XCCP,x2) [expr {$D(XCCP,y1) + 1.0}]}
     on FP {rect m4 [expr {$D(XCM,x2) - 0.5}] [expr {$D(XCM,y) - 2.0}] [expr {$D(XCCP,x1) + 3.0}] [expr {$D(XCM,y) + 2.0}]}
@@ -1248,6 +1310,7 @@ foreach cell $cells {
     array unset PT
     set straps {}
     set shapes {}
+    set LATER {}
     set portorder $portnames($cell)
     load $cell -force
     if {$cell eq "half_p"} {
