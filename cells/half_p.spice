@@ -164,10 +164,12 @@ XMRFC fp_replica PBC rf1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=6.4 as=6.4 
 
 * fold load to the reference
 * The resistor, not the sources, sets fp_replica's impedance, so the stage sees the fold's
-* error as a voltage and G_P stays the only slow node. The stage's gain over the window times
-* this resistor times I_b reads 91 V or more at every corner, so LS_P's current moves by
-* less than 1 % while G_P crosses the window (rout bench, schematic).
-XRFOLD fp_replica VREF VSS sky130_fd_pr__res_high_po_0p35 l=200
+* error as a voltage and G_P stays the only slow node. At 200 um the stage's gain over the
+* window times this resistor times I_b read 91 V or more at every corner (rout bench,
+* schematic), three times what 1 % of LS_P's current over the window needs. 150 um keeps
+* about 68 V and moves fp_replica's pole up by a third: the drawn node's wiring had taken
+* the replica loop to 52.8 deg at ss_cold (loop bench, extracted).
+XRFOLD fp_replica VREF VSS sky130_fd_pr__res_high_po_0p35 l=150
 
 * reference, a copy of MB1's gate bias
 XMVR vr1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

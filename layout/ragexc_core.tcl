@@ -1120,7 +1120,7 @@ proc tier_p_half_p {x0 ys} {
 
     # resistors in the substrate beyond the well, every end at the top
     set x [expr {$xe + 4.0}]
-    foreach {name l n ends} {RFOLD 200 12 {fp_replica VREF} RPB 55 4 {PBG PBC} RGB 37 2 {gb2 VSS} RVR 37 2 {vr2 VSS}} {
+    foreach {name l n ends} {RFOLD 150 12 {fp_replica VREF} RPB 55 4 {PBG PBC} RGB 37 2 {gb2 VSS} RVR 37 2 {vr2 VSS}} {
         set wd [expr {($n - 1) * 0.83}]
         res $name $l $n [expr {$x + $wd / 2.0}] [expr {$ydb - 1.0}]
         rend $name 0 t c3:[lindex $ends 0]
