@@ -110,6 +110,7 @@ Each is a patch that signoff applies to a copy of the project, whose first lines
 | the translinear follower M2's body on VSS instead of XIN | tests/faults/follower_body_on_vss.patch | signoff/ragexc.toml | row c6_xin_rest |
 | two fingers of each mirror input (M13, M11) drawn with their drains on OUT, from an off-by-one in the column loop | tests/faults/mirror_input_finger_on_out.patch | signoff/core.toml (after `make layout`) | LVS |
 | one of the ten fingers of the nfet turnaround's output device MNL dropped (W = 72 instead of 80) | tests/faults/turnaround_n_finger_dropped.patch | signoff/ragexc.toml | row model_gain_p (the model bench's fitted gain of the P half) |
+| the replica LS_N's drains on the follower's fold node dn instead of its own fold's dn_replica, in the netlist and the drawing | tests/faults/replica_drain_on_follower_drain.patch | signoff/ragexc.toml (after `make layout`) | row gain |
 | the input path stepping from pad-and-parked straight to the test current, so EN_IN and EN_TEST overlap | tests/faults/input_skips_parked_step.patch | signoff/ragexc.toml | row logic_bench |
 
 ## Getting started
