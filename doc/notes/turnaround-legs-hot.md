@@ -71,3 +71,6 @@ The benches on the core, half_n and half_p extracted and the rest schematic, bef
 | model_gain_p, model_gain_n | 10.35, 10.23 A/A | 10.32, 10.05 A/A | ff_hot, 1.62 V |
 
 The c3 rows keep 24 mV of their 200 mV limit at ff_cold, and 3 mV at the ss_rc_low crossing (202.9 mV), against 78 and 58 mV before. That is the price of the smaller shift. The shift is a unit current through a resistor, so it follows the resistor's corner and temperature: 0.214 V at tt, 0.184 V at ff_cold and 0.171 V at ss_rc_low, where c3 is least, but 0.227 V at fs_hot and 0.250 V at ss_hot, where the legs need the room (operating points of the ratio deck at quiescent). MPL's VSD sits 0.05 to 0.08 V above the shift, because the cascodes are less dense than the mirror. No single resistor meets both the legs' 0.05 uS at fs_hot and the earlier c3 margin. A shift current that scales inversely with the resistor would remove the resistor's corner from the shift.
+
+## Later
+The shifts now come from a current of VMID over a resistor of their own type, which takes the resistor's corner and temperature out of them. c3 is back above its floors at the five sign-off corners, and the pmos leg reads 0.048 uS at fs_hot (see the note on the turnaround VDS at ff_cold).
