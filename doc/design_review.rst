@@ -138,9 +138,11 @@ Second review
      - A cascode gate fixed for the peak current starves the pfet turnaround leg at
        quiescent at ss_hot, so its conductance, times ten, reaches OUT.
      - Blocks rout
-     - Each turnaround cascode gate is the mirror's own gate node shifted by a unit
-       current through a resistor (first 60 kohm, 0.3 V; the note on the turnaround
-       legs at 125 C gives today's values). Cascode and mirror device have the same size
+     - Each turnaround cascode gate is the mirror's own gate node shifted by a current
+       through a resistor. It was first a unit current through 60 kohm (0.3 V); the
+       shift current is now (VDD - VMID) over a resistor of the same type, so the
+       shift follows neither the resistor's corner nor its temperature (0.22 V at
+       1.62 V, the note on the turnaround VDS at ff_cold). Cascode and mirror device have the same size
        and current and the cascode has its body on its source, so the mirror devices
        keep about 0.3 V of VSD from 10 uA to 0.8 mA.
      - own rows c3_turnaround_p_vds and c3_turnaround_n_vds (transfer, at least
