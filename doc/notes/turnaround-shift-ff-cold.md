@@ -70,6 +70,10 @@ The other rows, same benches before and after, schematic:
 | peaking | 0.71 dB | 0.67 dB | ff_cold, the worst corner |
 | bandwidth | 1.762 MHz | 1.771 MHz | ss_hot |
 | iq | 282.4 uA | 292.2 uA | tt, idle bench |
+| pm_loop_a, pm_loop_b | 66.27, 66.30 deg | 66.17, 66.29 deg | ff_hot, loop bench |
+| pm_loop_a, pm_loop_b | 72.94, 64.20 deg | 72.72, 64.20 deg | ss_cold, loop bench |
+| thd_8ma_mismatch | -48.35 dB | -49.82 dB | ff_hot, 1.62 V, worst of 40 seeds |
+| test_gain_mismatch | -1.548 % | -1.460 % | tt, worst of 40 seeds |
 | pmos ratio, dI(MPL)/dI(MPD) - 1 from 0.05 to 0.5 mA | 0.72 to 1.14 % | 0.68 to 1.13 % | fs_hot, input_ab alone |
 
-The quiescent current grows by the two extra copies of the shift current and by the keep-alives that reach OUT's branches.
+The quiescent current grows by the two extra copies of the shift current and by the keep-alives that reach OUT's branches. The copies are larger than the units they replace (64 or 68 um2 against 4 and 2 um2), so the random part of each diode's extra current should be smaller than before. Both mismatch rows above moved the right way.
