@@ -76,4 +76,4 @@ The other rows, same benches before and after, schematic:
 | test_gain_mismatch | -1.548 % | -1.460 % | tt, worst of 40 seeds |
 | pmos ratio, dI(MPL)/dI(MPD) - 1 from 0.05 to 0.5 mA | 0.72 to 1.14 % | 0.68 to 1.13 % | fs_hot, input_ab alone |
 
-The quiescent current grows by the two extra copies of the shift current and by the keep-alives that reach OUT's branches. The copies are larger than the units they replace (64 or 68 um2 against 4 and 2 um2), so the random part of each diode's extra current should be smaller than before. Both mismatch rows above moved the right way.
+The quiescent current grows by the two extra copies of the shift current and by the keep-alives that reach OUT's branches. The copies are larger than the units they replace (64 or 68 um2 against 4 and 2 um2), so the random part of each diode's extra current should be smaller than before. Both mismatch rows above moved the right way. With the new cell, the transfer bench's 40 seeds give gain_yield 1 at ss_cold and ss_hot and c6_xin_rest_mismatch 4.63 mV at worst (ss_cold, sample 2, schematic); those two were not rerun on the old cell.
