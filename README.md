@@ -95,8 +95,8 @@ Sizes from Magic's log of `make layout`, areas from `signoff run signoff/core.to
 
 | cell | size (um) | area (um2) | core bench, least bandwidth |
 |---|---|---|---|
-| half_n | 191.7 x 94.8 | 18173 | 1.68 MHz at ss_hot, lower of the two halves (extracted) |
-| half_p | 145.2 x 99.8 | 14489 | |
+| half_n | 223.6 x 119.2 | 26640 | 1.66 MHz at ss_hot, lower of the two halves (extracted) |
+| half_p | 150.0 x 106.9 | 16036 | |
 
 ![half_n](doc/layout_half_n.png)
 ![half_p](doc/layout_half_p.png)
