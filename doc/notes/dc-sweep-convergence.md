@@ -22,3 +22,7 @@ benches/include/nodesets.sh writes the operating point that a deck printed as .n
 | transfer's output current, largest difference | | 1e-10 A |
 
 The "before" times were taken with other runs sharing the machine. Every figure of both benches came out the same (rout_min_kohm 1933.7 against 1938.2 kohm, whose edge point takes a three-point slope, transfer's gain 9.9961 A/A and its other figures to the digits printed). The loop and peaking benches still run an operating point from scratch at each point.
+
+## Left open
+
+In the clean-clone CI run of commit f527b3e, 5 of the transfer bench's 40 mismatch samples at ss_cold (9, 12, 13, 22 and 27) had points where Newton, gmin stepping and source stepping all failed at the relative tolerance of 1e-6 and ngspice's transient fallback gave the point; signoff notes that such a point may be unsettled. Their rows were met, but those points are not Newton-converged. The tolerance the transfer bench needs is set by its nanoampere figures against up to 8 mA, and 1e-5 (80 nA at 8 mA) has not been tried yet. It is on the pending list.
