@@ -131,7 +131,7 @@ make datasheet      # the datasheet's tables and curves from the last whole sign
 make crossings      # outside CI: the benches at the crossings of process, supply, temperature and passives (doc/crossings.md)
 ```
 
-`make signoff` runs every bench at every corner against the specification's rows, and `make results` then rewrites the table above. `.ci/run` installs what it uses, builds the logic netlist and the drawn core, runs the tests and the whole sign-off of both configurations, and prints the pending list; on this machine (8 cores) its last run on a clean clone took 1823 s, of which the models configuration's simulations took 1554 s and its planted faults 139 s. That is 23 s past the 30 minutes that CI aims at; the run before it took 1817 s.
+`make signoff` runs every bench at every corner against the specification's rows, and `make results` then rewrites the table above. `.ci/run` installs what it uses, builds the logic netlist and the drawn core, runs the tests and the whole sign-off of both configurations, and prints the pending list; on this machine (8 cores) its last run on a clean clone (commit f527b3e, empty HOME) took 6010 s and 632 CPU-minutes (619.6 user and 12.7 system, from `time bash .ci/run`; that run's own CPU line printed 0, because bash's times ran in a subshell, which is mended since). That is far past the 30 minutes and 100 CPU-minutes that CI aims at: the drawn replica-loop cells carry one device per finger, and the loop, thd, testmode and reset benches dominate now that rout and transfer converge by Newton (signoff/pending, ci_time).
 
 ## Benches
 
