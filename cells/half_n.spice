@@ -130,7 +130,7 @@ XCZ fz VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * second stage: degenerated nfet pair, pfet mirror, output on the mirror side
 * The 160 k between the sources holds the stage at 10 to 17 uS, so that the replica loop
-* crosses well below the dn pole (near 9 MHz at ff_hot). XCD puts a lead zero near 4 MHz
+* crosses well below the dn pole (near 9 MHz at ff_hot). XCD puts a phase-advancing zero near 4 MHz
 * that wins back that pole's phase: the replica loop keeps 66.2 deg at ff_hot with it
 * and 55.4 deg without (loop bench, schematic).
 XMOI1 oa1 fn_replica os1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -11,7 +11,7 @@ set cells [expr {[info exists env(LAYOUT_CELLS)] ? $env(LAYOUT_CELLS) : "half_n 
 set portnames(half_n) {OUT XN FN GN LO LG VBN VBNC VBP VBPC VDD VSS}
 set portnames(half_p) {OUT XP FP GP LO LG VBN VBNC VBP VBPC VDD VSS}
 
-# drawing helpers, all in um
+# drawing procedures, all in um
 proc q {x} {expr {round($x * 200.0) / 200.0}}
 
 # Every metal shape drawn under a net (see on) is recorded, so that shapes of two
@@ -283,6 +283,14 @@ proc link {name d1 k1 s1 d2 k2 s2} {
 
 # via where a riser of the current net crosses a bar of that net
 proc tie {name x y} {on $name {vpt 1 $x $y}}
+
+# gate bar of a device's first finger on its top (t) or bottom (b), drawn on to xend,
+# tied and dropped to a track at x
+proc bar_to_track {name dev side xend x key} {
+    on $name {set y [gbar $dev $side 0 0 "" $xend]}
+    tie $name $x $y
+    drop $key $x $y
+}
 
 # tap strip of kind p or n registered as a track of its net
 proc strip {kind key x1 x2 y} {
@@ -570,16 +578,16 @@ proc pair_row_n {tag x0 ys below above} {
     set i 0
     set names {}
     foreach {dev nf} $seq {
-        set lead [expr {$i == 0 ? 2 : 0}]
+        set head [expr {$i == 0 ? 2 : 0}]
         set trail [expr {$i == $n - 1 ? 2 : 0}]
-        set nd [expr {$nf + $lead + $trail}]
+        set nd [expr {$nf + $head + $trail}]
         set bw [width $nd $l]
         set xc [expr {$x + 1.31 + $bw / 2.0}]
         set name M${dev}${tag}_$i
         mos $name nfet_01v8_lvt $w $l $nd $xc $yc
         lassign [dict get $nets $dev] src drn
         for {set k 0} {$k <= $nd} {incr k} {
-            set j [expr {$k - $lead}]
+            set j [expr {$k - $head}]
             set parity [expr {$i == $n - 1 ? $nf - $j : $j}]
             if {$j < 0 || $j > $nf || $parity % 2 == 0} {
                 rise $name $k b $below:$src
@@ -957,14 +965,14 @@ proc pair_p {xc ys} {
     set i 0
     set names {}
     foreach {dev nf} $seq {
-        set lead [expr {$i == 0 ? 2 : 0}]
-        set nd [expr {$nf + $lead + ($i == $n - 1 ? 2 : 0)}]
+        set head [expr {$i == 0 ? 2 : 0}]
+        set nd [expr {$nf + $head + ($i == $n - 1 ? 2 : 0)}]
         set name ${dev}_$i
         set bw [width $nd $l]
         mos $name pfet_01v8_lvt $w $l $nd [expr {$x + $bw / 2.0}] $yc viasrc -$metal viadrn +$metal
         lassign [dict get $nets $dev] src drn
         for {set k 0} {$k <= $nd} {incr k} {
-            set dummy [expr {$k < $lead || $k > $lead + $nf}]
+            set dummy [expr {$k < $head || $k > $head + $nf}]
             if {$k % 2 == 0} {
                 set s [expr {$dummy ? "OUT" : $src}]
                 rise $name $k b c1:$s
@@ -1043,12 +1051,8 @@ proc tier_p_half_p {x0 ys} {
         set x [expr {$x + $bw + 1.2}]
     }
     set xe [expr {$x - 1.2}]
-    on VBP {set yg [gbar MLDP t 0 0 "" [expr {$xe + 0.6}]]}
-    tie VBP [expr {$xe + 0.45}] $yg
-    drop c3:VBP [expr {$xe + 0.45}] $yg
-    on VBPC {set yg [gbar MLDC t 0 0 "" [expr {[finger MVRC 0] + 0.48}]]}
-    tie VBPC [finger MLDC 0] $yg
-    drop c3:VBPC [finger MLDC 0] $yg
+    bar_to_track VBP MLDP t [expr {$xe + 0.6}] [expr {$xe + 0.45}] c3:VBP
+    bar_to_track VBPC MLDC t [expr {[finger MVRC 0] + 0.48}] [finger MLDC 0] c3:VBPC
 
     # second stage load: MSX, the diodes in an A A B B B B A A order of 4/2 fingers
     # (A on sa, B on sb), MSO
@@ -1106,12 +1110,8 @@ proc tier_p_half_p {x0 ys} {
         set x [expr {$x + $bw + 1.0}]
     }
     set xe [expr {$x - 1.0}]
-    on PBG {set yg [gbar MPB t 0 0 "" [expr {$xe + 0.6}]]}
-    tie PBG [expr {$xe + 0.45}] $yg
-    drop c3:PBG [expr {$xe + 0.45}] $yg
-    on PBC {set yg [gbar MPBC t 0 0 "" [expr {[finger MRFC 3] + 0.98}]]}
-    tie PBC [finger MPBC 0] $yg
-    drop c3:PBC [finger MPBC 0] $yg
+    bar_to_track PBG MPB t [expr {$xe + 0.6}] [expr {$xe + 0.45}] c3:PBG
+    bar_to_track PBC MPBC t [expr {[finger MRFC 3] + 0.98}] [finger MPBC 0] c3:PBC
 
     set yt [expr {$ydb + 2 * $wf + 1.6 + 0.99}]
     strip n P0:VDD [expr {$x0 - 0.5}] [expr {$xe + 0.5}] $ys
@@ -1167,9 +1167,7 @@ proc tier_n_half_p {x0 ys} {
     link pb2 MPBNC 1 t MPBN 1 b
     rise MPBN 0 t N1:VSS
     set xv [expr {$x + $bw + 0.5}]
-    on VBN {set yg [gbar MPBN b 0 0 "" [expr {$xv + 0.15}]]}
-    tie VBN $xv $yg
-    drop c3:VBN $xv $yg
+    bar_to_track VBN MPBN b [expr {$xv + 0.15}] $xv c3:VBN
     set x [expr {$xv + 1.2}]
 
     # the reference diode on VREF
@@ -1204,9 +1202,7 @@ proc tier_n_half_p {x0 ys} {
     link stail MSAB 1 t MST 1 b
     rise MST 0 t N1:VSS
     set xv [expr {$x + $bw + 0.5}]
-    on VBN {set yg [gbar MST b 0 0 "" [expr {$xv + 0.15}]]}
-    tie VBN $xv $yg
-    drop c3:VBN $xv $yg
+    bar_to_track VBN MST b [expr {$xv + 0.15}] $xv c3:VBN
     set xe [expr {$xv + 0.5}]
     set G(xn) $xe
 

@@ -13,7 +13,7 @@ The far-side assist (FA_N and AX_N) is gone. The follower now holds XN within 1.
 | MA1 and its copy | pfet_01v8_lvt on VGA | 2 x 20/1 each | 2 units |
 | FN sink and its copy | cascoded nfet_01v8 units | 2 each | 2 units |
 | Fold node zero | res_high_po_0p35 and cap_mim_m3_1 | 105 k, 55 x 55 um (6.1 pF) | |
-| Second stage pair | nfet_01v8_lvt, 160 k between the sources, 11 x 11 um lead cap | 10/1 each | 1 unit per side |
+| Second stage pair | nfet_01v8_lvt, 160 k between the sources, 11 x 11 um phase-advance cap | 10/1 each | 1 unit per side |
 | Second stage load | pfet_01v8_lvt mirror | 20/1 each | 1 unit per side |
 | Stage reference | nfet_01v8_lvt diode on 42 k | 10/1 | 1 unit |
 | Gate to OUT | cap_mim_m3_1 | 60 x 60 um (7.2 pF) | |

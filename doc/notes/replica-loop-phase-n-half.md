@@ -4,7 +4,7 @@ The replica loop runs from LG through LS_N into dn_replica, through the MA1 copy
 
 ## What failed
 
-The first version had one unit through MA1, a 32 x 32 um C_z (2 pF, zero near 0.8 MHz), 40 x 40 um from LG to OUT, 215 k between the stage's sources and no lead cap, with Cc_N at 60 x 60 um and the Miller cap XCMN at 36 x 36 um. The loop bench (schematic) read the replica loop at 32.5 deg at ff_hot, 40.0 at ff_cold, 41.4 at tt, 42.8 at ss_hot and 48.4 at ss_cold, with crossovers between 1.5 and 3.4 MHz. Loop A was at 60 deg or more.
+The first version had one unit through MA1, a 32 x 32 um C_z (2 pF, zero near 0.8 MHz), 40 x 40 um from LG to OUT, 215 k between the stage's sources and no phase-advance cap, with Cc_N at 60 x 60 um and the Miller cap XCMN at 36 x 36 um. The loop bench (schematic) read the replica loop at 32.5 deg at ff_hot, 40.0 at ff_cold, 41.4 at tt, 42.8 at ss_hot and 48.4 at ss_cold, with crossovers between 1.5 and 3.4 MHz. Loop A was at 60 deg or more.
 
 ## Cause
 
@@ -30,8 +30,8 @@ Each step below was run on the loop bench at ff_hot and ss_hot (schematic). The 
 | LG to OUT 60 x 60 um instead | 38.7 deg | 47.0 deg |
 | all three, 160 k between the stage's sources | 51.7 deg | 58.7 deg |
 | and a 9 x 9 um cap across the 160 k | 59.2 deg | 70.5 deg |
-| C_z 55 x 55 um, lead cap 11 x 11 um | 66.2 deg | 79.2 deg |
+| C_z 55 x 55 um, phase-advance cap 11 x 11 um | 66.2 deg | 79.2 deg |
 
-The cap across the stage's degeneration is a lead network: its zero sits near 4 MHz and its pole near gm of the pair over that cap, about ten times higher, so it wins back most of the dn_replica pole at the crossover. The loop gain at -180 deg (about 17 MHz) stays near -13 dB. The last column of the table is the cell as kept, together with Cc_N back at 78 x 78 um, which took loop A from 63.5 to 66.3 deg at ff_hot. Without the lead cap the kept cell reads 55.4 deg at ff_hot and 62.2 deg at ss_hot.
+The cap across the stage's degeneration advances the phase: its zero sits near 4 MHz and its pole near gm of the pair over that cap, about ten times higher, so it wins back most of the dn_replica pole at the crossover. The loop gain at -180 deg (about 17 MHz) stays near -13 dB. The last column of the table is the cell as kept, together with Cc_N back at 78 x 78 um, which took loop A from 63.5 to 66.3 deg at ff_hot. Without that cap the kept cell reads 55.4 deg at ff_hot and 62.2 deg at ss_hot.
 
 With the kept cell the replica loop keeps 66.2 deg or more at the five corners and 66.6 deg or more at the eight crossings, and crosses between 1.32 MHz (ss_hot) and 2.94 MHz (ff_cold) (loop bench, schematic). The zero at 0.25 MHz is a fifth to a twelfth of those crossovers, not a third as the plan has it.
