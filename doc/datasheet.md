@@ -65,7 +65,7 @@ The table is written from the last whole sign-off run by `make datasheet`. Min a
 
 <!-- characteristics end -->
 
-Every transistor row is met at every corner. The model's THD reads 4.87 dB below the transistors' at tt, outside its ±3 dB: the model leaves out how far the idle half falls below the class-AB law near the crossover, and the three attempts are in the note on the model's THD after the replica loops. Until that is closed, the model's curve at tt is optimistic by about 5 dB at 8 mA.
+Every transistor row is met at every corner. The model's THD reads 4.87 dB below the transistors' at tt, outside its ±3 dB (model bench, tt, 1.62 V, fitted on the extracted core, the run of the table above): the model leaves out how far the idle half falls below the class-AB law near the crossover, and the three attempts are in the note on the model's THD after the replica loops. Until that is closed, the model's curve at tt is optimistic by about 5 dB at 8 mA.
 
 ## Typical curves
 

@@ -85,7 +85,7 @@ The script runs Magic's full DRC itself after writing the GDS and fails on an er
 
 Figures from `make layout` and `signoff run signoff/core.toml --only drc,lvs,pex` on the drawing of this text. The largest wiring capacitances lie between the nets of the caps' plates, FP to VDD (532 fF) and LG to OUT (352 fF), where they add to Cc and XCLG. Inside the pair, 144 fF are left between dp_replica and OUT and 114 fF between DP and XP, in the local interconnect of neighbouring source and drain columns.
 
-The drawing costs the replica loops and loop A some phase, mostly through wiring on the replica folds' nodes. With half_p drawn as described and half_n as schematic, the P replica loop read 53.41 deg at ss_cold against 64.2 deg on the schematic (loop bench, worst of the 21 points): fp_replica then sat at 200 kohm with 21.1 fF of wiring, part of it to Cc's bottom plate above. With both halves extracted it read 52.84 deg, so RFOLD was shortened to 150 um, which moves fp_replica's pole up by a third and still leaves the stage's DC gain three times what 1 % of replica current needs. The loop bench with both halves extracted then reads 62.79 deg for pm_loop_b at ss_cold and 60.86 deg for pm_loop_a at ff_hot, the worst corners (loop bench, extracted, before the last change to input_ab's shifts; the README gives the figures of the final run). In half_n, 206 of dn's 521 fF of wiring couple to XN.
+The drawing costs the replica loops and loop A some phase, mostly through wiring on the replica folds' nodes. With half_p drawn as described and half_n as schematic, the P replica loop read 53.41 deg at ss_cold against 64.2 deg on the schematic (loop bench, worst of the 21 points): fp_replica then sat at 200 kohm with 21.1 fF of wiring, part of it to Cc's bottom plate above. With both halves extracted it read 52.84 deg (loop bench, ss_cold, extracted), so RFOLD was shortened to 150 um, which moves fp_replica's pole up by a third and still leaves the stage's DC gain three times what 1 % of replica current needs. The loop bench with both halves extracted then reads 62.79 deg for pm_loop_b at ss_cold and 60.86 deg for pm_loop_a at ff_hot, the worst corners (loop bench, extracted, before the last change to input_ab's shifts; the README gives the figures of the final run). In half_n, 206 of dn's 521 fF of wiring couple to XN (extraction of half_n, `signoff run signoff/core.toml --only pex`).
 
 ## Changing a device size
 
