@@ -34,9 +34,9 @@ EXTRACTED = "half_n, half_p extracted; rest schematic"
 CHARACTERISTICS = [
     ("gain", "Current gain", "fitted over +-1 to +-8 mA out, 50 ohm to mid-supply", "ragexc"),
     ("function", "Output amplitude", "10 kHz, +-0.8 mA in, whole IP with its logic", "ragexc"),
-    ("thd_8ma", "THD", "+-8 mA peak, 10 kHz, 1.62 V", "ragexc"),
-    ("thd_4ma", "THD (stretch)", "+-4 mA peak, 10 kHz, 1.62 V", "ragexc"),
-    ("thd_8ma_mismatch", "THD, 40 mismatch seeds", "+-8 mA peak, 10 kHz, 1.62 V, ff_hot", "ragexc"),
+    ("thd_8ma", "THD", "+-8 mA peak, 10 kHz, 1.62 V, harmonics 2 to 10", "ragexc"),
+    ("thd_4ma", "THD (stretch)", "+-4 mA peak, 10 kHz, 1.62 V, harmonics 2 to 10", "ragexc"),
+    ("thd_8ma_mismatch", "THD, 40 mismatch seeds", "+-8 mA peak, 10 kHz, 1.62 V, harmonics 2 to 10, ff_hot", "ragexc"),
     ("rout", "Output impedance", "quiescent, OUT within mid-supply +-0.3 V, least", "ragexc"),
     ("bandwidth", "-3 dB bandwidth", "quiescent, Norton input 1 Mohm || 2 pF", "ragexc"),
     ("core_bandwidth", "-3 dB bandwidth of the output branch", "mirror input to the 50 ohm load", "core"),

@@ -48,9 +48,9 @@ The table is written from the last whole sign-off run by `make datasheet`. Min a
 |---|---|---|---|---|---|---|---|
 | Current gain | fitted over +-1 to +-8 mA out, 50 ohm to mid-supply | 9.988 | 9.996 | 9.996 | A/A | 9.5 to 10.5 | transfer bench, ff_cold, ff_hot, ss_cold, ss_hot, tt; half_n, half_p extracted; rest schematic |
 | Output amplitude | 10 kHz, +-0.8 mA in, whole IP with its logic | 7.993 | 7.999 | 8.004 | mA | 7.6 to 8.4 | function bench, ff_cold, ff_hot, ss_cold, ss_hot, tt; half_n, half_p extracted; rest schematic |
-| THD | +-8 mA peak, 10 kHz, 1.62 V | -56.76 | -56.76 | -46.51 | dB | <= -40 | thd bench, ff_cold, ff_hot, ss_cold, ss_hot, tt; half_n, half_p extracted; rest schematic |
-| THD (stretch) | +-4 mA peak, 10 kHz, 1.62 V | -54.93 | -54.66 | -50.96 | dB | <= -50 | thd bench, ff_cold, ff_hot, ss_cold, ss_hot, tt; half_n, half_p extracted; rest schematic |
-| THD, 40 mismatch seeds | +-8 mA peak, 10 kHz, 1.62 V, ff_hot | -54.96 |  | -49.35 | dB | <= -40 | thd bench, 40 seeds at ff_hot; half_n, half_p extracted; rest schematic |
+| THD | +-8 mA peak, 10 kHz, 1.62 V, harmonics 2 to 10 | -56.76 | -56.76 | -46.51 | dB | <= -40 | thd bench, ff_cold, ff_hot, ss_cold, ss_hot, tt; half_n, half_p extracted; rest schematic |
+| THD (stretch) | +-4 mA peak, 10 kHz, 1.62 V, harmonics 2 to 10 | -54.93 | -54.66 | -50.96 | dB | <= -50 | thd bench, ff_cold, ff_hot, ss_cold, ss_hot, tt; half_n, half_p extracted; rest schematic |
+| THD, 40 mismatch seeds | +-8 mA peak, 10 kHz, 1.62 V, harmonics 2 to 10, ff_hot | -54.96 |  | -49.35 | dB | <= -40 | thd bench, 40 seeds at ff_hot; half_n, half_p extracted; rest schematic |
 | Output impedance | quiescent, OUT within mid-supply +-0.3 V, least | 1172 | 1934 | 3335 | kohm | >= 500 | rout bench, ff_cold, ff_hot, ss_cold, ss_hot, tt; half_n, half_p extracted; rest schematic |
 | -3 dB bandwidth | quiescent, Norton input 1 Mohm || 2 pF | 1.734 | 2.277 | 2.97 | MHz | >= 1 | ac bench, ff_cold, ff_hot, ss_cold, ss_hot, tt; half_n, half_p extracted; rest schematic |
 | -3 dB bandwidth of the output branch | mirror input to the 50 ohm load | 1.66 | 2.075 | 2.76 | MHz | >= 1 | core bench, ff_cold, ff_hot, ss_cold, ss_hot, tt; extracted core |
@@ -65,11 +65,17 @@ The table is written from the last whole sign-off run by `make datasheet`. Min a
 
 <!-- characteristics end -->
 
-Every transistor row is met at every corner. The model's THD reads 4.87 dB below the transistors' at tt, outside its ±3 dB (model bench, tt, 1.62 V, fitted on the extracted core, the run of the table above): the model leaves out how far the idle half falls below the class-AB law near the crossover, and the three attempts are in the note on the model's THD after the replica loops. Until that is closed, the model's curve at tt is optimistic by about 5 dB at 8 mA.
+Every transistor row is met at every corner.
+
+THD is counted over harmonics 2 to 10, as the thd bench takes it. The recovery of the idle half at each zero crossing puts much of the distortion above the tenth harmonic, so THD over every harmonic reads higher. The stretch row at ±4 mA is missed at ss_cold when every harmonic is counted, and is met only over harmonics 2 to 10.
+
+The mismatch THD row is taken at ff_hot, which had the least THD margin when the row was set. The worst corner is now ss_cold, and there, at 1.62 V and ±8 mA, some mismatch samples read above -40 dB, also over harmonics 2 to 10. The specification names mismatch for the gain only, so no limit of the specification is missed.
+
+The model row is not met. At tt and ±8 mA the present model's THD reads 4.87 dB below the transistors' (model bench, tt, 1.62 V, fitted on the extracted core, the run of the table above), outside its ±3 dB, so THD taken from the model at tt is optimistic by that much. The model leaves out how far the idle half falls below the class-AB law near the crossover, and the three attempts are in the note on the model's THD after the replica loops.
 
 ## Typical curves
 
-All curves are from the same sign-off run, with the drawn output branch extracted (capacitance only) and the other blocks as schematics.
+The first three curves are from the sign-off run of the table above, with the drawn output branch extracted (capacitance only) and the other blocks as schematics.
 
 ![DC transfer and gain error](datasheet_transfer.png)
 
@@ -77,9 +83,9 @@ All curves are from the same sign-off run, with the drawn output branch extracte
 
 ![Small-signal response](datasheet_ac.png)
 
-The THD against amplitude comes from the Verilog-A model, fitted on the extracted core at each corner, because a transient per amplitude and corner on the transistors would take too long for every run. Its record, with the model's agreement at 8 mA, is doc/thd_amplitude.md.
+The THD against amplitude comes from the Verilog-A model, fitted on the extracted core at each corner, because a transient per amplitude and corner on the transistors would take too long for every run. The curve below was made on commit 91fc879, before the level shifts became replica loops, with the model fitted to that circuit. It does not describe the present stage, and below 8 mA it reads better than the present transistors. At ±4 mA and ss_cold the thd bench gives -50.96 dB (the stretch row above, from the same run), where the curve reads -59.68 dB. Its figures, with that earlier model's agreement at 8 mA, are in the THD-against-amplitude record.
 
-![THD against amplitude (model)](thd_amplitude.png)
+![THD against amplitude (model, circuit before the replica loops)](thd_amplitude.png)
 
 ## Quiescent current and start-up
 
