@@ -49,25 +49,58 @@ let step = 0
 let rail_points_rn = 0
 let rail_points_rp = 0
 while step < 21
+  let iin = 0
+  let rload = 50
+  let rforce = 1e12
+  let offset = 0
+  let point_ma = 0
   if step < 17
     let iin = (step - 8) * 1e-4
-    alter Iin dc = $&iin
     let point_ma = (step - 8)
-    let point_v = 0
   else
     let offset = offsets[step - 17]
-    let point_ma = 0
-    let point_v = offset
-    alter Iin dc = 0
-    alter Rload = 1e12
-    alter Rforce = 1e-3
-    alter Vforce dc = $&offset
+    let rload = 1e12
+    let rforce = 1e-3
+  end
+  let point_v = offset
+  set iin = "$&iin"
+  set rload = "$&rload"
+  set rforce = "$&rforce"
+  set offset = "$&offset"
+
+  * Nodesets do not help at the forced points. From the +8 mA point's, the op needed
+  * ngspice's transient fallback (tt), and from the point's own the ac runs did
+  * (ss_cold). So each forced point runs from scratch, without nodesets.
+  if step > 16
+    echo > nodesets.inc
+    remcirc
+    source run_nodesets.sp
+  end
+  alter Iin dc = $iin
+  alter Rload = $rload
+  alter Rforce = $rforce
+  alter Vforce dc = $offset
+  op
+  print all > op_nodes.txt
+
+  * Each ac run solves its own operating point, eight per point. From scratch each
+  * falls back to gmin stepping on the extracted cells, so the point's operating point
+  * comes back as nodesets (benches/include/nodesets.sh) and they converge by Newton,
+  * as does the next point's op. The netlist sourced anew has its own source values,
+  * which are set again, and the old circuit is removed to keep the memory flat.
+  if step < 17
+    shell sh $ROOT/benches/include/nodesets.sh
+    remcirc
+    source run_nodesets.sp
+    alter Iin dc = $iin
+    alter Rload = $rload
+    alter Rforce = $rforce
+    alter Vforce dc = $offset
   end
 
   * A replica loop whose second stage sits within 50 mV of its rail has no gain to
   * judge (the idle half at the peaks). Such a point is printed with the gate's
   * voltage and left out of the margin.
-  op
   let gate_n = v(load_rn)
   let gate_p = v(load_rp)
   let supply = v(vdd)

@@ -21,7 +21,7 @@ benches/include/nodesets.sh writes the operating point that a deck printed as .n
 | rout's current, largest difference from before | | 9.2e-12 A |
 | transfer's output current, largest difference | | 1e-10 A |
 
-The "before" times were taken with other runs sharing the machine. Every figure of both benches came out the same (rout_min_kohm 1933.7 against 1938.2 kohm, whose edge point takes a three-point slope, transfer's gain 9.9961 A/A and its other figures to the digits printed). The loop and peaking benches still run an operating point from scratch at each point.
+The "before" times were taken with other runs sharing the machine. Every figure of both benches came out the same (rout_min_kohm 1933.7 against 1938.2 kohm, whose edge point takes a three-point slope, transfer's gain 9.9961 A/A and its other figures to the digits printed). The loop bench now does the same at each output current (the note on the loop bench's time-out at ss_cold). The peaking bench still runs an operating point from scratch at each point.
 
 ## Left open
 
