@@ -92,7 +92,7 @@ Every figure below is from the whole runs of `signoff run signoff/core.toml` (th
 
 ## Drawn core
 
-The output branch, half_n and half_p, is drawn by one Magic Tcl script (layout/ragexc_core.tcl) from the kit's device generators: each 1:10 mirror as one row of fingers with the input unit in the middle and dummies at both ends, each follower interdigitated with its replica in the same orientation with dummies at the ends, the replica fold's copies beside the fold's devices, the Cc, Miller, gate-to-OUT and zero caps as cap_mim_m3_1 over the devices, and the N half's follower and replica each in isolated p-wells of their own. `make layout` builds the GDS (never committed) and checks the strap resistance of the 8 mA paths; doc/layout.md has the floorplan, the strap budget and the figures. `signoff run signoff/core.toml` (kind analog) checks DRC, LVS and extraction of both cells and runs the core bench on the extracted netlists; it ended in SIGNOFF PASS in the CI run below.
+The output branch, half_n and half_p, is drawn by one Magic Tcl script (layout/ragexc_core.tcl) from the kit's device generators: each 1:10 mirror as one row of fingers with the input unit in the middle and dummies at both ends, each follower interdigitated with its replica in the same orientation with dummies at the ends, the replica fold's copies beside the fold's devices, the Cc, Miller, gate-to-OUT and zero caps as cap_mim_m3_1 over the devices, and the N half's follower and replica each in isolated p-wells of their own. `make layout` builds the GDS (never committed), checks the strap resistance of the 8 mA paths, and writes the netlist that the benches of signoff/ragexc.toml simulate: Magic's capacitance-only extraction, with the parallel fingers of each device merged into one instance (layout/extract.tcl, scripts/merge_fingers.py); doc/layout.md has the floorplan, the strap budget and the figures. `signoff run signoff/core.toml` (kind analog) checks DRC, LVS and extraction of both cells and runs the core bench on the extracted netlists; it ended in SIGNOFF PASS in the CI run below.
 
 Sizes from Magic's log of `make layout`, areas from `signoff run signoff/core.toml` and the bandwidth from its core bench, all in the CI run of the Results section.
 

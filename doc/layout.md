@@ -74,6 +74,8 @@ Figures from `make layout` (scripts/strap_budget.py) on the drawing of this text
 
 The script runs Magic's full DRC itself after writing the GDS and fails on an error. Before it writes anything it also stops if two metal shapes of different nets touch or come closer than the layer's spacing, naming both nets and the place. `signoff run signoff/core.toml --only drc,lvs,pex` checks DRC with the kit's KLayout deck and Magic's full rules, the match against cells/half_n.spice and cells/half_p.spice, and the extraction.
 
+The benches of signoff/ragexc.toml simulate the netlist that `make layout` writes for each cell (build/layout/half_n.spice and half_p.spice): Magic's flat, capacitance-only extraction (layout/extract.tcl), with the fingers of each device that share nets and geometry merged into one instance with m = mult = their count (scripts/merge_fingers.py). That gives 47 transistors in half_n where Magic writes 511 fingers, and 54 in half_p for 343, with every capacitor kept. For a netlist named this way, signoff's help on drawn layouts asks that it match the schematic and hold at least half of the capacitance of signoff's own extraction. The core bench of signoff/core.toml runs on signoff's own extraction, finger by finger. Why, and what it changed: the note on CI time and the drawn fingers.
+
 | figure | half_n | half_p |
 | --- | --- | --- |
 | size (um) | 223.6 x 119.2 | 150.0 x 106.9 |
