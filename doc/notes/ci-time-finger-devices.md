@@ -37,8 +37,18 @@ The benches also run on KLU in place of ngspice's sparse solver (`[spice] option
 | rout bench, ss_cold and its 40 samples (`signoff sim`, CPU time) | 227 min (CI run above) | 21 min |
 | rout, ss_cold, nominal | 2013 kohm | 2013 kohm |
 
-The mismatch samples draw one value per merged instance where they drew one per finger, so a sample's figures differ from those of the same seed before. Their spread is the same to first order.
+The mismatch samples draw one value per merged instance where they drew one per finger, so a sample's figures differ from those of the same seed before. The worst of each row's 40 samples moved as follows (before: the clean-clone CI run of f527b3e, finger by finger; after: the run below):
+
+| Row | before | after |
+|---|---|---|
+| c6_xin_rest_mismatch | 4.626 mV, ss_cold sample 2 | 4.626 mV, ss_cold sample 2 |
+| thd_8ma_mismatch | -49.35 dB, ff_hot sample 13 | -49.31 dB, ff_hot sample 10 |
+| rout_mismatch | 1412 kohm, ss_cold sample 38 | 1357 kohm, ss_cold sample 21 |
+| test_gain_mismatch | -1.572 %, tt sample 11 | -1.595 %, tt sample 11 |
+| gain_yield | 1, ss_cold | 1, ss_cold |
 
 The whole-IP benches (function, testmode, reset, startup and idle) gain less, about 2 times from the merge and 1.8 times from KLU. The routed logic's transistors (from OpenROAD's write_cdl) then take most of each run.
 
 `signoff run signoff/ragexc.toml` in the working checkout (8 cores, both changes, extracted halves) took 26.5 minutes and 160.7 CPU-minutes, with the spec stage 1374 s and the four faults caught. It ended in SIGNOFF OPEN, with model_thd the only miss (-4.88 dB at tt, on the pending list). The benches' run times added up to 151 minutes: testmode 37, reset 22, thd 19, rout 19, transfer 17, function 13, startup 6, and the other eight 18. That is still past the 100 CPU-minutes that CI aims at (signoff/pending, ci_time).
+
+The clean-clone CI run of commit dffac58, held to two cores with taskset and with an empty HOME, took 5189 s and 164.4 CPU-minutes by its own CPU line, under CI's 7200 s. It gave the same verdicts and the same row figures as the run above: core SIGNOFF PASS, 135 tests passed, and ragexc SIGNOFF OPEN with only model_thd missed (-4.865 dB at tt).
