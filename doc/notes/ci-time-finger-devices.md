@@ -27,7 +27,11 @@ signoff's extraction of the drawn halves writes every finger as its own transist
 
 The merge is exact for a capacitance-only netlist: the fingers are in parallel, and ngspice's m scales currents and charges. The kit's mismatch term divides by sqrt(l * w * mult). With mult = m, the merged instance has the spread of its fingers averaged. In a two-device deck (nfet_01v8_lvt 10/0.5, mismatch on, one seed), m=4 with mult=4 gave half the deviation of m=4 with mult=1, and m=4 gave four times the current of m=1. Magic's own netlist, finger by finger, is still what signoff/core.toml signs the two cells off on.
 
+A first version took Magic's netlist from `signoff extract`. That command writes nothing for a layout that does not match its schematic, so `make layout` stopped in the copy of the planted fault mirror_input_finger_on_out, which LVS must catch, and a fault whose build crashes is not caught. The project's own extraction is written whatever the match, and signoff judges the match.
+
 The benches also run on KLU in place of ngspice's sparse solver (`[spice] options` in signoff/ragexc.toml). No bench runs .noise, which KLU breaks.
+
+The first three rows are decks of the CI run of 279ada7 at tt, run again by ngspice alone with the netlist swapped. The last two compare that CI run with `signoff sim signoff/ragexc.toml rout --corner ss_cold` on the merged netlist.
 
 | Run | before | after |
 |---|---|---|
